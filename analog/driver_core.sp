@@ -1,0 +1,14 @@
+.subckt driver_core inp out vmid hold hold_b ib1 ib2 ib3 ib4 vdd vss
+
+* STAGES
+xinput inp inn fold_n_left fold_n_right fold_p_left fold_p_right ib1 vdd vss input_stage
+xsumming fold_n_left fold_n_right fold_p_left fold_p_right gate_p gate_n ib2 ib4 vdd vss summing_stage
+xoutput gate_p gate_n fold_n_right fold_p_right out ib3 vdd vss output_stage
+
+* INVERTING INPUT SWITCHES
+* pole with the in- gates 2.5 GHz at vmid, 3.5 GHz and more at the extremes (tt)
+xfeedback_n out hold_b inn vss sg13_hv_nmos w=16u l=0.6u ng=2
+xfeedback_p out hold inn vdd sg13_hv_pmos w=40u l=0.5u ng=4
+xhold_n vmid hold inn vss sg13_hv_nmos w=16u l=0.6u ng=2
+xhold_p vmid hold_b inn vdd sg13_hv_pmos w=40u l=0.5u ng=4
+.ends driver_core

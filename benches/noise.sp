@@ -1,0 +1,40 @@
+Arkod output noise estimate: read path at its idle operating point, bus biased through the reset switch
+.include ../analog/storage_array.sp
+.include ../analog/readout_port.sp
+.include fixture/board.inc
+.include fixture/bias.inc
+
+* CONTROL
+* idle levels from kit inverters: bus reset and track on, hold and every select off
+vhigh high 0 {vdd_logic}
+xinv_on on_low high vdd_logic 0 sg13g2_inv_1
+xinv_reset reset_l on_low vdd_logic 0 sg13g2_inv_1
+xinv_track track_l on_low vdd_logic 0 sg13g2_inv_1
+xinv_enable enable_l on_low vdd_logic 0 sg13g2_inv_1
+xinv_off off_high on_low vdd_logic 0 sg13g2_inv_1
+xinv_hold hold_l off_high vdd_logic 0 sg13g2_inv_1
+xinv_slow slow_l off_high vdd_logic 0 sg13g2_inv_1
+xinv_select select_low off_high vdd_logic 0 sg13g2_inv_1
+vboard_sample board_sample board_mid 0
+
+* READ PATH
+xdut board_sample board_sample board_sample board_sample board_sample board_sample board_sample
++ board_sample board_sample board_sample board_sample board_sample board_sample board_sample
++ board_sample board_sample board_sample board_sample board_sample board_sample board_sample
++ board_sample board_sample board_sample board_sample board_sample board_sample board_sample
++ board_sample board_sample board_sample board_sample out vmid select_low select_low select_low
++ select_low select_low select_low select_low select_low select_low select_low select_low select_low
++ select_low select_low select_low select_low select_low select_low select_low select_low select_low
++ select_low select_low select_low select_low select_low select_low select_low select_low select_low
++ select_low select_low reset_l track_l hold_l ib1 ib2 ib3 ib4 vdd vdd_logic 0 readout_port
+
+.control
+set num_threads=1
+op
+print v(out) v(vmid) v(xdut.bus)
+noise v(out) vmid_source dec 20 1e4 1e9
+setplot noise2
+let core_uv = onoise_total * 1e6
+echo "core_noise_uv = $&core_uv" > noise.txt
+.endc
+.end

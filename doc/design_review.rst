@@ -1,0 +1,199 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the
+requirements and the plan alone. Each finding below is stated in the port's own terms with the case that
+fails, its severity, what the design does about it, and the run or test that shows it. A second round of
+cases, read from the plan after the first fixes, follows the first table.
+
+The figures that close these findings are in the README's table of results, which names the run behind each.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - After a short bus reset the output has not come back to vmid, so the input pairs are switched one way
+       when the bus starts to float. Their gate charge then differs by 40 to 70 fC between a +FS and a -FS
+       previous sample, 0.8 to 1.4% of full scale, and a reference taken after the same previous sample
+       hides it.
+     - serious
+     - core_hold switches the driver's in- from out to vmid for the whole bus reset, so both pairs are
+       balanced at vmid when the bus is released. The loop stays closed while idle.
+     - slot_fast and slot_slow print history_pct: one value read after a +FS slot and after a -FS slot.
+       Their 1 us reference is read after an equal previous sample (case R1 below).
+   * - S2
+     - Bus-side dummies of the 31 idle cells lose their channels near the rails, so the bus capacitance
+       moves between 0.35 and 0.46 pF with the signal and the endpoint deviation reaches 0.7%.
+     - serious
+     - Dummies sit on the cell side only, and the bus capacitance counts every channel that is on during a
+       read.
+     - linearity row and gain row.
+   * - S3
+     - A mode change in the middle of a fast frame halves the bias while the slots keep 28.1 ns, leaving
+       1.4 to 4% at the sampling instant with busy high. A falling or unsynchronised enable fails the same
+       way.
+     - serious
+     - One synchronised mode register, loaded only while idle, drives both the divider and the bias.
+       Ready restarts for 36 cycles on every change and every rise of enable, start needs ready and the pin
+       equal to the register, and enable falling aborts the frame.
+     - The sequencer's self-checking bench, which is not built yet (pending). The startup bench toggles
+       the mode in both directions.
+   * - S4
+     - In a Miller core the slew rate over the crossover is the tail current over gm, so 70 MHz gave about
+       100 V/us and a full-scale change missed 20 ns by 7% of full scale.
+     - serious
+     - Crossover of 120 MHz or more and slew of 200 V/us or more at the slow corner, with the pairs near
+       Vov 0.3 V. A slew boost in the input stage is the next step if the slew does not close.
+     - slot_error_fast and slot_error_slow; the stability bench prints the crossover.
+   * - S5
+     - The phase margin allowance was used up by the plan's own ranges (gm peak, output extreme, Cc -10%,
+       pad), giving 52 to 54 degrees.
+     - serious
+     - 60 degrees at the worst combination, every non-dominant pole at 2.5 times the highest crossover,
+       gm within +-15%, the idle output device at Iq/4, 0.3 pF of pad in every load.
+     - phase_margin row; the stability bench prints crossover, gain margin and phase margin at each level
+       and mode.
+   * - S6
+     - The in+ gate charge across the pair handover was missing from the linearity budget, about 0.28%
+       after endpoint correction, which made 0.58% in all.
+     - serious
+     - Cs = 4 pF and an explicit split of the 0.5% (bus capacitance 0.15, gate charge 0.15, injection 0.1,
+       core 0.05).
+     - linearity row.
+   * - S7
+     - The slot timing could not be met with the kit's gate delays, a 2.3 times spread of the delay cells
+       and a slow shifter, so select[k] landed at 9 ns at the slow corner.
+     - serious
+     - The timing is a chain from the slot edge with the shifter in every entry, the reset may overlap the
+       previous select's opening, the pulse is 1.5 ns or more fast and 3.5 ns or less slow, and the ADC
+       window runs to the next reset at its switch.
+     - frame_fast and frame_slow print select_delay_ns, reset_width_ns and window_ns at every corner they
+       run.
+   * - S8
+     - At sf, -40 C, 3.6 V with 1.08 V logic the shifter's pull-down has 0.24 V of overdrive against the
+       latch, and at fs, 125 C, 3.0 V the skew reaches 0.7 ns.
+     - serious
+     - Both switch drives come from one latch node through matched inverters, and the shifter is sized at
+       both crossings.
+     - Crossing runs of the shifter's block bench, outside CI (benches/blocks).
+   * - S9
+     - The ready wait in every whole-port bench, about 2,100 devices and a 6.4 us linearity run put CI over
+       its time.
+     - serious
+     - Only the frame and slot benches run the sequencer, on a 4x bench clock during the ready wait, and
+       a slot is held by stopping clk. Static benches drive the shifters from kit cells. Linearity holds
+       80 ns a level.
+     - The measured CPU time of each bench in the README, and the wall time of CI.
+   * - S10
+     - vmid takes the reset charge with no stated source. A 5 kOhm divider would move it by 69 mV, and a
+       bare on-chip capacitor behind a bond wire rings through the reset.
+     - serious
+     - vmid is specified at 500 Ohm or less with 100 nF on the board, and the array holds a 40 pF
+       reservoir damped by 14 Ohm to the pad.
+     - Every whole-port bench drives vmid through 500 Ohm, 100 nF and a 2 nH bond wire. The model's
+       estimate of back-to-back one-sided frames is not built yet (pending).
+   * - M1
+     - The load current above vmid comes from vdd.
+     - minor
+     - The supply budget counts it.
+     - supply_fast and supply_slow rows.
+   * - M2
+     - The bus capacitance left out the read switches' overlaps and the bus wire.
+     - minor
+     - Budget of 0.5 pF counted in full, with a 100 fF bus wire estimate.
+     - gain row.
+   * - M3
+     - Half-size dummies cancel only half of a switch's turn-on charge.
+     - minor
+     - Dummies are sized to the channel charge at the edge that matters, on the cell side.
+     - linearity row; injection figures of the storage cell's block bench.
+   * - M4
+     - The 0.1% stretch could not close on the old numbers.
+     - minor
+     - The new settling chain reaches 0.1% at 16.9 ns of 17.5 ns.
+     - slot_error_fast_stretch row.
+   * - M5
+     - With vdd up before vdd_logic every switch sits half on.
+     - minor
+     - Each shifter holds out low and out_b high while vdd_logic is absent.
+     - Power-up run of the shifter's block bench, outside CI.
+   * - M6
+     - At 3.6 V the gates exceed the kit's 3.3 V rating.
+     - minor
+     - Rail-to-rail gates use L of 0.6 um (NMOS) and 0.5 um (PMOS), and the datasheet states the caveat.
+     - Device lengths in analog/.
+   * - M7
+     - At ff, 125 C, 3.0 V the off read switches leak into a held sample and move the 1 us reference.
+     - minor
+     - The slot benches write the other cells at mid-scale.
+     - Leakage run of the storage block bench, outside CI.
+   * - M8
+     - With track and reset off, the .noise bench's bus has no DC path.
+     - minor
+     - The noise bench biases the bus through the reset switch and prints its operating point.
+     - noise bench.
+   * - M9
+     - iref direction.
+     - minor
+     - The bench sources iref into the NMOS diode.
+     - Every bench with the bias generator.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A weak reset leaves part of the previous sample on the bus. Read after +FS and -FS the same sample
+       differs by 1.4% of full scale, but a 1 us reference read in the same slot carries the same error, so
+       the slot error reads zero.
+     - serious
+     - The slot benches take each 1 us reference from another cell holding the same value, read after an
+       equal previous sample, so error_pct contains the remainder. history_pct reads one value after +FS
+       and after -FS.
+     - slot_fast and slot_slow (cells 1 and 2, 3 and 4, 5 and 7 of the slot stimulus).
+   * - R2
+     - Only the Yosys netlist runs in the timing benches. Clock tree, port buffers and routing can delay
+       bus_reset against a select by 0.5 ns, so the two switches overlap and a cell loses 1.7% of full
+       scale, while slack stays positive.
+     - serious
+     - The frame and slot benches must run the netlist that the flow writes after routing, with its
+       buffers and wire capacitance. The flow is not built yet.
+     - Pending: sequencer_routing and sequencer_slack, and the routed netlist in the port benches.
+   * - R3
+     - The slot error rows can pass on a schematic driver core while the drawn core, with more capacitance
+       at the folding nodes, misses them.
+     - serious
+     - slot_fast and slot_slow must instantiate the extracted driver core inside the whole port at every
+       corner. The core is not drawn yet, so both rows stay on the pending list until that netlist exists.
+     - Pending: driver_core_layout.
+   * - R4
+     - Ready stays high while enable is low, so a user who raises enable and starts at once begins a frame
+       on unsettled bias, because the rise is still in the synchroniser.
+     - serious
+     - Ready is held low and start refused whenever the synchronised enable is low, and the 36-cycle count
+       starts at its rise.
+     - The sequencer's RTL; its self-checking bench case is not built yet (pending).
+   * - R5
+     - The start-up row timed one enable edge in fast mode. In slow mode the halved currents charge the
+       core's mirror gates half as fast, and a mode change has no settling figure at all.
+     - serious
+     - The startup bench steps enable in each mode and toggles the mode both ways, each settling 5 us,
+       and settle_ns is the longest of the four.
+     - enable_settling row.

@@ -1,0 +1,1 @@
+"""Measurement scripts of the Arkod benches."""
