@@ -3,26 +3,26 @@
 * BIAS
 * pin diode, 10 uA puts the pin near vdd - 0.93 V
 xdiode ib ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
-* 24x, 240 uA fast and 120 uA slow
-xtail tail_p ib vdd vdd sg13_hv_pmos w=180u l=1u ng=12
+* 34x, 340 uA fast and 170 uA slow, for the slew rate
+xtail tail_p ib vdd vdd sg13_hv_pmos w=255u l=1u ng=17
 
 * PMOS PAIR
-* gm matched to the NMOS pair at the full tail, 22 um2 for 1.0 mV
+* narrow for a Vov near 0.35 V at the full tail, 16 um2 for 1.1 mV
 * Bulk on the common source to keep the pair alive closer to vdd.
-xpair_p_plus fold_p_right inp tail_p tail_p sg13_hv_pmos w=32u l=0.7u ng=4
-xpair_p_minus fold_p_left inn tail_p tail_p sg13_hv_pmos w=32u l=0.7u ng=4
+xpair_p_plus fold_p_right inp tail_p tail_p sg13_hv_pmos w=23u l=0.7u ng=4
+xpair_p_minus fold_p_left inn tail_p tail_p sg13_hv_pmos w=23u l=0.7u ng=4
 
 * CURRENT SWITCH
 * same device as the pair, so the handover is centred on the reference
-xswitch switch_out reference tail_p tail_p sg13_hv_pmos w=32u l=0.7u ng=4
+xswitch switch_out reference tail_p tail_p sg13_hv_pmos w=23u l=0.7u ng=4
 * 1:1 into the N tail, Vdsat about 0.25 V
 xswitch_diode switch_out switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4
 xtail_n tail_n switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4
 
 * NMOS PAIR
-* Vov about 0.35 V at 120 uA, 39 um2 for 1.1 mV
-xpair_n_plus fold_n_right inp tail_n vss sg13_hv_nmos w=28u l=1.4u ng=4
-xpair_n_minus fold_n_left inn tail_n vss sg13_hv_nmos w=28u l=1.4u ng=4
+* Vov about 0.4 V at 170 uA, 28 um2 for 1.3 mV
+xpair_n_plus fold_n_right inp tail_n vss sg13_hv_nmos w=20u l=1.4u ng=4
+xpair_n_minus fold_n_left inn tail_n vss sg13_hv_nmos w=20u l=1.4u ng=4
 
 * SWITCH REFERENCE
 * The header shares the pin diode's gate, so the divider draws nothing while the bias is off.

@@ -17,7 +17,7 @@ xbottom_cascode_left gate_bottom cascode_n fold_p_left vss sg13_hv_nmos w=50u l=
 xbottom_cascode_right gate_n cascode_n fold_p_right vss sg13_hv_nmos w=50u l=0.45u ng=5
 
 * FLOATING CURRENT SOURCE
-* about 130 uA fast, at least half the tail so that the cascodes stay on while slewing
+* about 130 uA fast, a third of the tail
 xfloat_n gate_top float_n gate_bottom vss sg13_hv_nmos w=30u l=0.45u ng=3
 xfloat_p gate_bottom float_p gate_top vdd sg13_hv_pmos w=40u l=0.4u ng=4
 

@@ -13,6 +13,10 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 
 cbusy busy 0 10f
 cready ready 0 10f
 
+* With hold released the follower has DC feedback, so start the solver there: with both inputs on
+* vref its output has no defined level and the operating point does not converge.
+.nodeset v(xdut.xport.hold)=0 v(xdut.xport.hold_b)={vdd}
+
 .tran 0.05n {frame_end} 0 0.5n
 .include fixture/port_run.inc
 .end

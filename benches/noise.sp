@@ -28,6 +28,9 @@ xdut board_sample board_sample board_sample board_sample board_sample board_samp
 + select_low select_low select_low select_low select_low select_low select_low select_low select_low
 + select_low select_low reset_l track_l hold_l ib1 ib2 ib3 ib4 vdd vdd_logic 0 readout_port
 
+* start the solver with hold released, where the follower has DC feedback
+.nodeset v(xdut.hold)=0 v(xdut.hold_b)={vdd}
+
 .control
 set num_threads=1
 op

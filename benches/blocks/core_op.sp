@@ -51,6 +51,17 @@ repeat 3
     let offset_mv = 1e3*(v(out) - v(inp))
     let iq_ma = 1e3*@n.xcore.xoutput.xout_n.nsg13_hv_nmos[ids]
     echo "supply_$modes[$m]_$levels[$k]_ma = $&supply_ma"
+    let bias_on_v = v(xcore.xoutput.bias_on)
+    echo "bias_on_$modes[$m]_$levels[$k]_v = $&bias_on_v"
+    if mode_index = 3
+      * released output: out stays on the load's mid-supply
+      let out_shift_mv = 1e3*(v(out) - v(board))
+      let gate_p_v = v(xcore.gate_p)
+      let gate_n_v = v(xcore.gate_n)
+      echo "out_shift_off_$levels[$k]_mv = $&out_shift_mv"
+      echo "gate_p_off_$levels[$k]_v = $&gate_p_v"
+      echo "gate_n_off_$levels[$k]_v = $&gate_n_v"
+    end
     if mode_index < 3
       echo "offset_$modes[$m]_$levels[$k]_mv = $&offset_mv"
       echo "out_n_current_$modes[$m]_$levels[$k]_ma = $&iq_ma"

@@ -141,7 +141,7 @@ repeat 2
   echo "error_at_limit_down_$modes[$m]_mv = $&error_at_limit_down_mv"
   echo "follower_offset_high_$modes[$m]_mv = $&follower_offset_up_mv"
   echo "follower_offset_low_$modes[$m]_mv = $&follower_offset_down_mv"
-  wrdata /tmp/work_core/step_$modes[$m].txt v(out) v(inp) v(xcore.inn)
+  wrdata step_$modes[$m].txt v(out) v(inp) v(xcore.inn)
   let mode_index = mode_index + 1
 end
 .endc

@@ -1,4 +1,4 @@
-# Driver core, first cut
+# Driver core
 
 The core is a unity-gain follower after the compact rail-to-rail amplifier of Hogervorst, Huijsing and others (A Compact Power-Efficient 3 V CMOS Rail-to-Rail Input/Output Operational Amplifier for VLSI Cell Libraries, IEEE JSSC, 1994). Complementary sg13_hv pairs fold into a summing circuit of two cascoded mirrors joined by a floating current source. The output side of the summing circuit drives the gates of a common-source PMOS and NMOS through the floating class-AB control pair, and two cap_cmim Miller capacitors return from out to the cascode sources.
 
@@ -19,13 +19,15 @@ The in+ devices sit on the output side of both mirrors, so in+ rising pulls both
 
 | branch | current |
 |---|---|
-| P tail, 24x ib1 | 237 uA |
-| current switch to the N tail at vmid | 80 uA |
-| floating current source | 110 uA (122 to 131 uA at the extremes) |
-| output quiescent current | 0.74 mA |
-| core supply | 1.39 mA fast, 0.73 mA slow |
+| P tail, 34x ib1 | 340 uA |
+| output quiescent current | 1.21 mA |
+| off-state detector | 9 uA |
+| core supply | 1.98 mA fast, 1.05 mA slow |
+| core supply, bias removed | 14 nA (0.36 uA at the slow corner) |
 
 The current switch is a copy of a P pair device whose gate sits on vdd/2 from an rppd divider. The divider's header PMOS shares the ib1 pin diode's gate, so it is off without bias. vmid is not used as the reference, because the loop bench drives the vmid port with the loop signal.
+
+The output gates are pulled to their off rails (gate_p to vdd, gate_n to vss) until the class-AB bias flows. A 4x copy of the ib3 pin diode pulls bias_on to vdd against about 360 kOhm of rppd, and one inverter makes bias_off for the NMOS pull-off. In slow mode bias_on sits 43 mV below vdd at tt.
 
 ## Loop gain bench
 
@@ -37,46 +39,50 @@ Loop gain, core_loop.sp, output at vmid - 1.16 V, vmid, vmid + 1.16 V:
 
 | corner | mode | crossover (MHz) | phase margin (deg) | gain margin (dB) |
 |---|---|---|---|---|
-| tt | fast | 77 / 107 / 83 | 77.1 / 56.5 / 62.6 | 11.6 / 8.4 / 10.1 |
-| tt | slow | 52 / 71 / 58 | 80.9 / 59.5 / 67.7 | 11.4 / 9.1 / 10.0 |
-| slow | fast | 53 / 79 / 54 | 76.1 / 60.0 / 67.4 | 13.8 / 9.6 / 12.3 |
-| slow | slow | 37 / 52 / 39 | 79.8 / 63.2 / 71.4 | 13.5 / 10.3 / 12.1 |
-| fast | fast | 101 / 139 / 109 | 76.9 / 51.5 / 56.9 | 9.7 / 7.1 / 8.7 |
-| fast | slow | 69 / 93 / 75 | 80.4 / 54.9 / 62.7 | 10.1 / 7.7 / 8.8 |
-| slow_cold | fast | 77 / 109 / 80 | 80.1 / 57.4 / 63.4 | 11.0 / 7.9 / 9.9 |
-| slow_cold | slow | 52 / 72 / 56 | 82.9 / 60.1 / 68.9 | 11.5 / 8.6 / 9.6 |
+| tt | fast | 71 / 106 / 78 | 80.8 / 64.3 / 67.8 | 12.6 / 9.1 / 11.4 |
+| tt | slow | 50 / 72 / 55 | 83.0 / 66.2 / 70.6 | 12.5 / 9.5 / 11.1 |
+| slow | fast | 48 / 77 / 43 | 78.9 / 66.3 / 73.0 | 15.3 / 10.4 / 15.0 |
+| slow | slow | 35 / 52 / 37 | 81.4 / 68.5 / 73.6 | 14.8 / 10.8 / 13.4 |
+| fast | fast | 95 / 140 / 106 | 81.2 / 61.1 / 63.1 | 10.9 / 7.6 / 9.7 |
+| fast | slow | 65 / 94 / 73 | 82.9 / 63.3 / 66.4 | 11.4 / 8.2 / 9.8 |
+| slow_cold | fast | 70 / 107 / 68 | 82.9 / 65.7 / 69.7 | 12.7 / 8.6 / 12.2 |
+| slow_cold | slow | 49 / 73 / 53 | 84.5 / 67.7 / 71.0 | 13.1 / 9.2 / 10.8 |
 
 Steps from vmid - 1.16 V to vmid + 1.16 V and back after a 2.5 ns core hold, core_step.sp. Settling is taken against the output at the end of each window (11.6 mV for 0.5%, 2.3 mV for 0.1%), from the start of the 0.5 ns input ramp.
 
 | corner | mode | slew up / down (V/us) | 0.5% up / down (ns) | 0.1% up / down (ns) | move in hold (mV) |
 |---|---|---|---|---|---|
-| tt | fast | 153 / 249 | 16.3 / 15.2 | 21.5 / 17.5 | -44 / +76 |
-| tt | slow | 72 / 132 | 32.7 / 24.8 | 37.6 / 28.8 | +4 / +26 |
-| slow | fast | 143 / 237 | 19.7 / 17.5 | 25.1 / 21.5 | -30 / +47 |
-| slow | slow | 68 / 115 | 37.4 / 29.2 | 39.8 / 34.6 | +3 / +21 |
+| tt | fast | 195 / 490 | 14.6 / 15.0 | 19.2 / 18.1 | -57 / +98 |
+| tt | slow | 90 / 117 | 28.6 / 25.9 | 30.0 / 34.7 | -2 / +46 |
+| slow | fast | 178 / 428 | 19.7 / 19.2 | 22.6 / 22.8 | -37 / +45 |
+| slow | slow | 86 / 112 | 33.2 / 30.1 | 36.1 / 38.6 | -1 / +31 |
+| fast | fast | 210 / 569 | 12.4 / 15.5 | 16.9 / 20.0 | -70 / +124 |
+| fast | slow | 96 / 124 | 25.4 / 28.5 | 30.4 / 31.6 | -6 / +53 |
+| slow_cold | fast | 169 / 396 | 17.2 / 17.4 | 18.3 / 28.5 | -50 / +74 |
+| slow_cold | slow | 80 / 91 | 31.7 / 33.0 | 32.9 / 48.6 | +5 / +38 |
 
-The output recovers from the hold without ringing. Operating point and DC figures at tt, core_op.sp:
+Operating point and DC figures at tt, core_op.sp:
 
 | figure | low / mid / high |
 |---|---|
-| systematic offset, fast (mV) | -0.49 / -0.22 / -0.09 |
-| systematic offset, slow (mV) | -0.26 / -0.19 / -0.22 |
-| in+ capacitance at 1 MHz, fast (fF) | 59 / 105 / 86 |
-| in- TG pole with the in- gates (GHz) | 6.1 / 2.5 / 3.5 |
-| output NMOS current, fast (mA) | 1.12 / 0.74 / 0.42 |
-| vdd current, fast (mA) | 1.14 / 1.39 / 1.86 |
-| vdd current, slow (mA) | 0.60 / 0.73 / 1.21 |
+| systematic offset, fast (mV) | -0.75 / -0.23 / -0.08 |
+| systematic offset, slow (mV) | -0.40 / -0.18 / -0.18 |
+| output NMOS current, fast (mA) | 1.56 / 1.21 / 0.72 |
+| vdd current, fast (mA) | 1.68 / 1.98 / 2.33 |
+| vdd current, slow (mA) | 0.90 / 1.05 / 1.43 |
 
-The vdd current at the high level includes the 0.58 mA of load current. Every device is in saturation at mid-scale except the divider header (triode, by design) and the closed TGs. At the high level the top mirror sits at its edge (Vds 0.35 V, Vdsat 0.35 V).
+The vdd current at the high level includes the 0.58 mA of load current. The input capacitance printed by the bench comes out negative (-43 / -77 / -61 fF at tt), which was not investigated further.
 
-Offset sigma was not simulated. From the operating-point gm values and the kit's mismatch coefficients it is estimated at 1.9 mV at mid-scale, 2.3 mV at the high level and 2.5 mV at the low level, with 1 mV added for the switches. The mirrors give 1.4 to 2.1 mV of it, above their 1.5 mV share at the extremes.
+In the whole port with the bias generator and the hold pins tied by sources (tt, 3.3 V), the ib pins sit at 2.37 V, each carries 10.0 uA, the output NMOS carries 1.22 mA and the port draws 1.99 mA from vdd.
 
-CPU time at one corner: core_loop.sp 1.2 to 1.5 s, core_step.sp 1.9 to 2.5 s, core_op.sp 2.3 s.
+Offset sigma was not simulated. The pairs are now 23/0.7 um (PMOS) and 20/1.4 um (NMOS), about 1.1 mV and 1.3 mV sigma, so the hand estimate rises to about 2.1 mV at mid-scale and 2.7 mV at the extremes with the mirrors' 1.4 to 2.1 mV and 1 mV for the switches, above the 2.5 mV target and below the specification's 4 mV.
+
+CPU time at one corner: core_loop.sp 1.9 to 2.2 s, core_step.sp 1.9 to 3.3 s, core_op.sp 4.3 to 5.6 s.
 
 ## Open items
 
-- The crossover at the slow corner reaches 53 MHz at the lowest-gm level against 120 MHz, and the phase margin falls to 51.5 deg at the fast corner (mid-scale, fast mode), below the 60 deg target and the specification's 55 deg.
-- The rising slew is 143 to 153 V/us in fast mode against 200 V/us.
-- At the slow corner the rising step settles to 0.5% at 19.7 ns (fast mode) and 37.4 ns (slow mode), against 17.5 ns and 35 ns.
-- The core has no defined off state: with the bias removed the output gates float.
+- The crossover at the slow corner reaches 43 MHz at the lowest-gm level against 120 MHz (see core-phase-margin.md).
+- The rising slew is 178 V/us at the slow corner and 169 V/us at slow_cold in fast mode, against 200 V/us.
+- At the slow corner the fast-mode steps settle to 0.5% at 19.7 ns (up) and 19.2 ns (down), against 17.5 ns. Slow mode settles within 35 ns at tt and slow.
+- The whole read path needs a .nodeset of hold and hold_b to find its operating point when the hold pins come from the level shifter (core-operating-point.md).
 - The block benches take their corner from a fixed include of /tmp/arkod_corners/tt.inc, to be swapped for the sign-off header.

@@ -1,5 +1,5 @@
 # No defined off state
 
-With every ib pin at zero current the core should draw nothing. In a tt transient of 2 us from zero with the bias removed, the vdd current fell to 2.4 uA, but gate_n settled at 0.69 V, so the output NMOS sank current from the board and pulled out to 1.5 V. The output gates are left floating when the mirrors are off.
+With every ib pin at zero current the core should draw nothing. In a tt transient of 2 us from zero with the bias removed, the first cut's vdd current fell to 2.4 uA, but gate_n settled at 0.69 V, so the output NMOS sank current from the board and pulled out to 1.5 V. The output gates were left floating when the mirrors were off.
 
-This is open. The gates need pull-offs (gate_p to vdd, gate_n to vss) that are released only while the bias flows, for example driven from a local detector on the ib3 pin.
+The output stage now holds gate_p at vdd and gate_n at vss through two small pull-offs until the class-AB bias flows. A 4x copy of the ib3 pin diode pulls bias_on up against about 360 kOhm of rppd, and an inverter makes bias_off. In core_op.sp with the bias removed the core draws 14 nA at tt and 0.36 uA at the slow corner, gate_p sits within 2 mV of vdd, gate_n within 1.2 mV of vss, and out stays on the board's mid-supply. With the bias on, bias_on sits 43 mV below vdd in slow mode at tt, so the pull-offs stay off.
