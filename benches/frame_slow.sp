@@ -15,7 +15,9 @@ cready ready 0 10f
 
 * With hold released the follower has DC feedback, so start the solver there: with both inputs on
 * vref its output has no defined level and the operating point does not converge.
-.nodeset v(xdut.xport.hold)=0 v(xdut.xport.hold_b)={vdd}
+.nodeset v(xdut.xport.hold)=0 v(xdut.xport.hold_b)={vdd} v(out)={vdd/2} v(xdut.xport.bus)={vdd/2} v(xdut.xport.vref)={vdd/2}
++ v(vmid)={vdd/2} v(xdut.xport.xcore.inn)={vdd/2} v(xdut.xport.xshift_hold.x)={vdd} v(xdut.xport.xshift_hold.y)=0
++ v(xdut.xport.xshift_hold.b)=0 v(xdut.xport.xshift_hold.c)={vdd}
 
 .tran 0.05n {frame_end} 0 0.5n
 .include fixture/port_run.inc

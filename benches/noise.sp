@@ -15,7 +15,7 @@ xinv_off off_high on_low vdd_logic 0 sg13g2_inv_1
 xinv_hold hold_l off_high vdd_logic 0 sg13g2_inv_1
 xinv_slow slow_l off_high vdd_logic 0 sg13g2_inv_1
 xinv_select select_low off_high vdd_logic 0 sg13g2_inv_1
-vboard_sample board_sample board_mid 0
+vboard_sample board_sample board_mid dc 0 ac 1
 
 * READ PATH
 xdut board_sample board_sample board_sample board_sample board_sample board_sample board_sample
@@ -29,13 +29,15 @@ xdut board_sample board_sample board_sample board_sample board_sample board_samp
 + select_low select_low reset_l track_l hold_l ib1 ib2 ib3 ib4 vdd vdd_logic 0 readout_port
 
 * start the solver with hold released, where the follower has DC feedback
-.nodeset v(xdut.hold)=0 v(xdut.hold_b)={vdd}
+.nodeset v(xdut.hold)=0 v(xdut.hold_b)={vdd} v(out)={vdd/2} v(xdut.bus)={vdd/2} v(xdut.vref)={vdd/2}
++ v(vmid)={vdd/2} v(xdut.xcore.inn)={vdd/2} v(xdut.xshift_hold.x)={vdd} v(xdut.xshift_hold.y)=0
++ v(xdut.xshift_hold.b)=0 v(xdut.xshift_hold.c)={vdd}
 
 .control
 set num_threads=1
 op
 print v(out) v(vmid) v(xdut.bus)
-noise v(out) vmid_source dec 20 1e4 1e9
+noise v(out) vboard_sample dec 20 1e4 1e9
 setplot noise2
 let core_uv = onoise_total * 1e6
 echo "core_noise_uv = $&core_uv" > noise.txt

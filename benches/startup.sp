@@ -13,7 +13,9 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 
 + sel_l28 sel_l29 sel_l30 sel_l31 reset_l track_l hold_l ib1 ib2 ib3 ib4 vdd vdd_logic 0 readout_port
 
 * start the solver with hold released, where the follower has DC feedback
-.nodeset v(xdut.hold)=0 v(xdut.hold_b)={vdd}
+.nodeset v(xdut.hold)=0 v(xdut.hold_b)={vdd} v(out)={vdd/2} v(xdut.bus)={vdd/2} v(xdut.vref)={vdd/2}
++ v(vmid)={vdd/2} v(xdut.xcore.inn)={vdd/2} v(xdut.xshift_hold.x)={vdd} v(xdut.xshift_hold.y)=0
++ v(xdut.xshift_hold.b)=0 v(xdut.xshift_hold.c)={vdd}
 
 .tran 1n {startup_end} 0 5n
 .control

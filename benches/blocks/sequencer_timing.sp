@@ -76,7 +76,7 @@ Cselect_31 select_31 0 5f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(busy) v(ready) v(track) v(bus_reset) v(core_hold) v(select_0) v(select_1) v(select_2) v(select_3) v(select_4) v(select_5) v(select_6) v(select_7) v(select_8) v(select_9) v(select_10) v(select_11) v(select_12) v(select_13) v(select_14) v(select_15) v(select_16) v(select_17) v(select_18) v(select_19) v(select_20) v(select_21) v(select_22) v(select_23) v(select_24) v(select_25) v(select_26) v(select_27) v(select_28) v(select_29) v(select_30) v(select_31)
-tran 10p 1280n
+tran 0.1n 1280n 0 1n
 rusage time
 
 * thresholds and edges

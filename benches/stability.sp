@@ -1,0 +1,61 @@
+Arkod follower loop gain, broken at the output, both modes and three output levels, core with its bias generator
+.include fixture/board.inc
+.include fixture/bias.inc
+.param level=0
+.param slow_level=0
+
+* CONTROL
+* hold is asserted, so in- reaches the core's vmid pin through the hold switch, which is sized as the
+* feedback switch; the loop is closed from out to that pin by the inductor and opened for AC.
+vhigh high 0 {vdd_logic}
+vslow_unit slow_drive 0 {slow_level*vdd_logic}
+xinv_on on_low high vdd_logic 0 sg13g2_inv_1
+xinv_enable enable_l on_low vdd_logic 0 sg13g2_inv_1
+xinv_hold hold_l on_low vdd_logic 0 sg13g2_inv_1
+xinv_slow slow_mid slow_drive vdd_logic 0 sg13g2_inv_1
+xinv_slow_out slow_l slow_mid vdd_logic 0 sg13g2_inv_1
+xshift_hold hold_l hold hold_b vdd vdd_logic 0 level_shifter
+
+* SAMPLE ON THE BUS
+* a cell of 4 pF behind its read switch, plus the bus
+vsample sample board_mid {level}
+rread sample bus 1k
+cbus bus 0 4.5p
+
+* LOOP BREAK
+lbreak out inverting 1k
+cinject inverting test 1
+vtest test 0 dc 0 ac 1
+
+* CORE
+xcore bus out inverting hold hold_b ib1 ib2 ib3 ib4 vdd 0 driver_core
+
+.control
+set num_threads=1
+set modes = ( fast slow )
+set levels = ( low mid high )
+set offsets = ( -1.16 0 1.16 )
+let mode_index = 1
+repeat 2
+  set m = "$&mode_index"
+  let slow = mode_index - 1
+  alterparam slow_level = $&slow
+  let level_index = 1
+  repeat 3
+    set k = "$&level_index"
+    alterparam level = $offsets[$k]
+    reset
+    save v(out) v(inverting)
+    ac dec 40 1e3 3e9
+    let loop = -v(out) / v(inverting)
+    let loop_re = real(loop)
+    let loop_im = imag(loop)
+    set wr_vecnames
+    set wr_singlescale
+    wrdata loop_$modes[$m]_$levels[$k].txt loop_re loop_im
+    let level_index = level_index + 1
+  end
+  let mode_index = mode_index + 1
+end
+.endc
+.end
