@@ -1,9 +1,9 @@
 .subckt driver_core inp out vmid hold hold_b ib1 ib2 ib3 ib4 vdd vss
 
 * STAGES
-xinput inp inn fold_n_left fold_n_right fold_p_left fold_p_right ib1 vdd vss input_stage
+xinput inp inn fold_n_left fold_n_right fold_p_left fold_p_right ib1 bias_on bias_off vdd vss input_stage
 xsumming fold_n_left fold_n_right fold_p_left fold_p_right gate_p gate_n ib2 ib4 vdd vss summing_stage
-xoutput gate_p gate_n fold_n_right fold_p_right out ib3 vdd vss output_stage
+xoutput gate_p gate_n fold_n_right fold_p_right out ib3 bias_on bias_off vdd vss output_stage
 
 * INVERTING INPUT SWITCHES
 * pole with the in- gates 2.5 GHz at vmid, 3.5 GHz and more at the extremes (tt)

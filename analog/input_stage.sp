@@ -1,4 +1,4 @@
-.subckt input_stage inp inn fold_n_left fold_n_right fold_p_left fold_p_right ib vdd vss
+.subckt input_stage inp inn fold_n_left fold_n_right fold_p_left fold_p_right ib bias_on bias_off vdd vss
 
 * BIAS
 * pin diode, 10 uA puts the pin near vdd - 0.93 V
@@ -7,30 +7,45 @@ xdiode ib ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
 xtail tail_p ib vdd vdd sg13_hv_pmos w=255u l=1u ng=17
 
 * PMOS PAIR
-* narrow for a Vov near 0.35 V at the full tail, 16 um2 for 1.1 mV
+* wide for gm at the low end of the range, 16 um2 for 1.1 mV
 * Bulk on the common source to keep the pair alive closer to vdd.
-xpair_p_plus fold_p_right inp tail_p tail_p sg13_hv_pmos w=23u l=0.7u ng=4
-xpair_p_minus fold_p_left inn tail_p tail_p sg13_hv_pmos w=23u l=0.7u ng=4
+xpair_p_plus fold_p_right inp tail_p tail_p sg13_hv_pmos w=26u l=0.62u ng=4
+xpair_p_minus fold_p_left inn tail_p tail_p sg13_hv_pmos w=26u l=0.62u ng=4
 
 * CURRENT SWITCH
-* same device as the pair, so the handover is centred on the reference
-xswitch switch_out reference tail_p tail_p sg13_hv_pmos w=23u l=0.7u ng=4
+* 2.4 times the W/L of a pair device, so the full tail passes with tail_p low enough to keep
+* xtail in saturation at the top of the range (ss, 3.0 V).
+xswitch switch_out reference tail_p tail_p sg13_hv_pmos w=40u l=0.4u ng=8
 * 1:1 into the N tail, Vdsat about 0.25 V
 xswitch_diode switch_out switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4
 xtail_n tail_n switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4
 
 * NMOS PAIR
 * Vov about 0.4 V at 170 uA, 28 um2 for 1.3 mV
-xpair_n_plus fold_n_right inp tail_n vss sg13_hv_nmos w=20u l=1.4u ng=4
-xpair_n_minus fold_n_left inn tail_n vss sg13_hv_nmos w=20u l=1.4u ng=4
+xpair_n_plus fold_n_right inp tail_n vss sg13_hv_nmos w=18.4u l=1.52u ng=4
+xpair_n_minus fold_n_left inn tail_n vss sg13_hv_nmos w=18.4u l=1.52u ng=4
 
 * SWITCH REFERENCE
 * The header shares the pin diode's gate, so the divider draws nothing while the bias is off.
 * 16x the diode, about 1 kOhm in triode
 xheader divider_top ib vdd vdd sg13_hv_pmos w=60u l=0.5u ng=6
-* 120 kOhm each, 12 uA at 3.0 V
-xdivider_top divider_top reference vss rppd w=0.5u l=23u b=9
-xdivider_bottom reference vss vss rppd w=0.5u l=23u b=9
+* 115 and 125 kOhm, the reference at 0.52 of the header output, 12 uA at 3.0 V
+xdivider_top divider_top reference vss rppd w=0.5u l=22u b=9
+xdivider_bottom reference vss vss rppd w=0.5u l=24u b=9
 * 0.6 pF against kickback from the switch
 xreference_cap reference vss cap_cmim w=20u l=20u
+
+* SLEW BOOST
+* Each booster conducts only while in+ and in- differ by more than a threshold voltage, and
+* pulls on the cascode source in the direction of the step. Both are off at balance, so the
+* loop gain and the offset do not see them.
+* rising steps, a peak near 1 mA at ss
+xboost_n boost_n inp inn vss sg13_hv_nmos w=12u l=0.6u ng=2
+* falling steps, small because the top mirror must follow the Miller current
+xboost_p boost_p inp inn inn sg13_hv_pmos w=8u l=0.5u ng=1
+* Opened by the class-AB bias detector, so out sees no path through the boosters without bias.
+* wide, fold_n_right falls during the boost
+xenable_n boost_n bias_off fold_n_right vdd sg13_hv_pmos w=30u l=0.5u ng=4
+* Vgs near vdd, so small
+xenable_p boost_p bias_on fold_p_right vss sg13_hv_nmos w=6u l=0.6u ng=1
 .ends input_stage

@@ -1,24 +1,24 @@
-.subckt output_stage gate_p gate_n comp_n comp_p out ib vdd vss
+.subckt output_stage gate_p gate_n comp_n comp_p out ib bias_on bias_off vdd vss
 
 * OUTPUT DEVICES
-* 1.2 mA quiescent at the rated lengths, since both gates swing nearly rail to rail
+* 1.35 mA quiescent at the rated lengths, since both gates swing nearly rail to rail
 xout_p out gate_p vdd vdd sg13_hv_pmos w=150u l=0.5u ng=25
 xout_n out gate_n vss vss sg13_hv_nmos w=90u l=0.6u ng=9
 
 * CLASS-AB CONTROL
-* carries the floating current, about 130 uA fast
-xcontrol_n gate_p class_ab_n gate_n vss sg13_hv_nmos w=10u l=0.45u ng=1
-xcontrol_p gate_n class_ab_p gate_p vdd sg13_hv_pmos w=20u l=0.4u ng=2
+* carries the floating current, about 200 uA fast
+xcontrol_n gate_p class_ab_n gate_n vss sg13_hv_nmos w=17.5u l=0.45u ng=2
+xcontrol_p gate_n class_ab_p gate_p vdd sg13_hv_pmos w=35u l=0.4u ng=4
 
 * CLASS-AB BIAS
 * pin diode and 10 uA source
 xdiode ib ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
 xsource class_ab_n ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
-* replicas at 1/5 of xcontrol_n and 1/112 of xout_n, for the gm that the phase margin needs
+* replicas at 1/8.75 of xcontrol_n and 1/125 of xout_n, for the gm that the phase margin needs
 xstack_n_control class_ab_n class_ab_n stack_n vss sg13_hv_nmos w=2u l=0.45u ng=1
-xstack_n_out stack_n stack_n vss vss sg13_hv_nmos w=0.8u l=0.6u ng=1
-* replicas at 1/112 of xout_p and 1/5 of xcontrol_p
-xstack_p_out stack_p stack_p vdd vdd sg13_hv_pmos w=1.333u l=0.5u ng=1
+xstack_n_out stack_n stack_n vss vss sg13_hv_nmos w=0.72u l=0.6u ng=1
+* replicas at 1/125 of xout_p and 1/8.75 of xcontrol_p
+xstack_p_out stack_p stack_p vdd vdd sg13_hv_pmos w=1.2u l=0.5u ng=1
 xstack_p_control class_ab_p class_ab_p stack_p vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xsink class_ab_p stack_n vss vss sg13_hv_nmos w=1.0u l=0.6u ng=1
 
@@ -26,6 +26,7 @@ xsink class_ab_p stack_n vss vss sg13_hv_nmos w=1.0u l=0.6u ng=1
 * Both output gates are pulled to their off rails until the class-AB bias flows, so the output
 * neither sources nor sinks while the bias generator is disabled.
 * 4x the pin diode, so bias_on stays within 0.2 V of vdd against the load in slow mode
+* bias_on and bias_off also open the slew boosters in the input stage.
 xdetect bias_on ib vdd vdd sg13_hv_pmos w=30u l=1u ng=4
 * defines bias_on without bias, about 360 kOhm
 xdetect_load bias_on vss vss rppd w=0.5u l=69u b=9
@@ -35,10 +36,10 @@ xpull_off_p gate_p bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u
 xpull_off_n gate_n bias_off vss vss sg13_hv_nmos w=1u l=0.6u
 
 * MILLER COMPENSATION
-* 0.6 pF each into the cascode sources
-xmiller_n out comp_n cap_cmim w=20u l=20u
-xmiller_p out comp_p cap_cmim w=20u l=20u
+* 0.67 pF each into the cascode sources
+xmiller_n out comp_n cap_cmim w=20u l=22.4u
+xmiller_p out comp_p cap_cmim w=20u l=22.4u
 * bottom-plate estimate, 10% of each capacitor, plates on out
-cplate_n out vss 60f
-cplate_p out vss 60f
+cplate_n out vss 67f
+cplate_p out vss 67f
 .ends output_stage

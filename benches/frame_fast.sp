@@ -13,12 +13,11 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 
 cbusy busy 0 10f
 cready ready 0 10f
 
-* With hold released the follower has DC feedback, so start the solver there: with both inputs on
-* vref its output has no defined level and the operating point does not converge.
-.nodeset v(xdut.xport.hold)=0 v(xdut.xport.hold_b)={vdd} v(out)={vdd/2} v(xdut.xport.bus)={vdd/2} v(xdut.xport.vref)={vdd/2}
-+ v(vmid)={vdd/2} v(xdut.xport.xcore.inn)={vdd/2} v(xdut.xport.xshift_hold.x)={vdd} v(xdut.xport.xshift_hold.y)=0
-+ v(xdut.xport.xshift_hold.b)=0 v(xdut.xport.xshift_hold.c)={vdd}
-
-.tran 0.05n {frame_end} 0 0.5n
+* POWER-UP
+* The run starts from a power-up rather than an operating point, because the sequencer's reset
+* holds the bias off and the operating point of the disabled core does not converge. The big
+* capacitors start at mid-supply so that the board's 100 nF needs no 50 us to charge.
+.ic v(vmid_board)={vdd/2} v(vmid)={vdd/2} v(xdut.xport.vref)={vdd/2} v(xdut.xport.bus)={vdd/2} v(out)={vdd/2}
+.tran 0.05n {frame_end} 0 0.5n uic
 .include fixture/port_run.inc
 .end

@@ -125,17 +125,20 @@ module sequencer (
   // SLOT TIMER
 
   logic slot_gate;
+  logic slot_enable;  // slot_gate held through the clk high phase
   logic slot_clk;
-  logic [9:0] tap;
+  logic [10:0] tap;
   logic ring_tap, ring_clk;
   logic reset_end_n, hold_end_n, select_end_n;
   logic reset_pulse_n, hold_pulse_n;
-  logic [3:0] select_open;
+  logic [7:0] select_open;
 
   assign slot_gate = slot_tick && (holding || reading);
 
   (* keep, dont_touch = "true" *)
   sg13g2_lgcp_1 slot_clock_gate (.GCLK(slot_clk), .CLK(clk), .GATE(slot_gate));
+  (* keep, dont_touch = "true" *)
+  sg13g2_dllrq_1 slot_latch (.Q(slot_enable), .D(slot_gate), .GATE_N(clk), .RESET_B(reset_n));
 
   // reset pulse length
   (* keep, dont_touch = "true" *) sg13g2_dlygate4sd3_1 delay_0 (.X(tap[0]), .A(slot_clk));
@@ -145,15 +148,16 @@ module sequencer (
   (* keep, dont_touch = "true" *) sg13g2_dlygate4sd3_1 delay_4 (.X(tap[4]), .A(tap[3]));
   (* keep, dont_touch = "true" *) sg13g2_dlygate4sd2_1 delay_5 (.X(tap[5]), .A(tap[4]));
   (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 delay_6 (.X(tap[6]), .A(tap[5]));
+  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 delay_7 (.X(tap[7]), .A(tap[6]));
 
   // core_hold release, then the select gap
-  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 delay_7 (.X(tap[7]), .A(tap[6]));
-  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd2_1 delay_8 (.X(tap[8]), .A(tap[7]));
+  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 delay_8 (.X(tap[8]), .A(tap[7]));
   (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 delay_9 (.X(tap[9]), .A(tap[8]));
+  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 delay_10 (.X(tap[10]), .A(tap[9]));
 
-  (* keep, dont_touch = "true" *) sg13g2_inv_1 reset_end (.Y(reset_end_n), .A(tap[6]));
-  (* keep, dont_touch = "true" *) sg13g2_inv_1 hold_end (.Y(hold_end_n), .A(tap[7]));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 select_end (.Y(select_end_n), .A(tap[9]));
+  (* keep, dont_touch = "true" *) sg13g2_inv_1 reset_end (.Y(reset_end_n), .A(tap[7]));
+  (* keep, dont_touch = "true" *) sg13g2_inv_1 hold_end (.Y(hold_end_n), .A(tap[8]));
+  (* keep, dont_touch = "true" *) sg13g2_inv_2 select_end (.Y(select_end_n), .A(tap[10]));
 
   // The ring clock is taken two cells down the chain, well after the
   // select gate has closed and well before it opens again.
@@ -162,28 +166,31 @@ module sequencer (
 
   // PULSE AND SELECT GATES
 
+  // Pulses start from clk itself rather than from slot_clk, which saves the
+  // clock gate's delay at the slot edge. slot_enable only moves while clk is
+  // low, when every one of these gates is held off by clk.
   logic reset_level_q;
   logic reset_level_n;
 
   assign reset_level_n = !reset_level_q;
 
   (* keep, dont_touch = "true" *)
-  sg13g2_nand2_1 reset_pulse (.Y(reset_pulse_n), .A(slot_clk), .B(reset_end_n));
+  sg13g2_nand3_1 reset_pulse (.Y(reset_pulse_n), .A(clk), .B(slot_enable), .C(reset_end_n));
   (* keep, dont_touch = "true" *)
   sg13g2_nand2_1 reset_output (.Y(bus_reset), .A(reset_pulse_n), .B(reset_level_n));
   (* keep, dont_touch = "true" *)
-  sg13g2_nand2_1 hold_pulse (.Y(hold_pulse_n), .A(slot_clk), .B(hold_end_n));
+  sg13g2_nand3_1 hold_pulse (.Y(hold_pulse_n), .A(clk), .B(slot_enable), .C(hold_end_n));
   (* keep, dont_touch = "true" *)
   sg13g2_inv_1 hold_output (.Y(core_hold), .A(hold_pulse_n));
 
   // select_open is low from the slot edge until the gap has passed
-  for (genvar g = 0; g < 4; g++) begin : gate_group
+  for (genvar g = 0; g < 8; g++) begin : gate_group
     (* keep, dont_touch = "true" *)
-    sg13g2_nand2_2 open (.Y(select_open[g]), .A(slot_clk), .B(select_end_n));
+    sg13g2_nand3_1 open (.Y(select_open[g]), .A(clk), .B(slot_enable), .C(select_end_n));
 
-    for (genvar i = 0; i < 8; i++) begin : bit_gate
+    for (genvar i = 0; i < 4; i++) begin : bit_gate
       (* keep, dont_touch = "true" *)
-      sg13g2_and2_1 select_and (.X(select[8*g+i]), .A(ring[8*g+i]), .B(select_open[g]));
+      sg13g2_and2_1 select_and (.X(select[4*g+i]), .A(ring[4*g+i]), .B(select_open[g]));
     end
   end
 

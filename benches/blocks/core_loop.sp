@@ -46,6 +46,9 @@ set modes = ( fast slow )
 set offsets = ( -1.16 0 1.16 )
 set levels = ( low mid high )
 let pm_min = 360
+let scan_min = 360
+let scan_level = 0
+let point_index = 1
 * nominal Miller capacitance, both halves
 let miller = 1.1e-12
 let mode_index = 1
@@ -93,5 +96,38 @@ repeat 2
   let mode_index = mode_index + 1
 end
 echo "pm_min_deg = $&pm_min"
+
+* SCAN AROUND MID-SCALE
+* The pair handover puts the lowest margin a little above vmid, between the three levels above.
+set scan = ( -0.3 -0.2 -0.1 0 0.1 0.2 0.3 )
+let mode_index = 1
+repeat 2
+  set m = "$&mode_index"
+  alterparam ibias=$currents[$m]
+  let point_index = 1
+  repeat 7
+    set k = "$&point_index"
+    alterparam level=$scan[$k]
+    reset
+    save out inverting
+    ac dec 50 1e6 3e9
+    let loop = -v(out)/v(inverting)
+    let loop_db = db(loop)
+    let loop_phase = 180/pi*cph(loop)
+    let crossover = -1
+    let phase_at_crossover = -1
+    meas ac crossover when loop_db=0 fall=1
+    meas ac phase_at_crossover find loop_phase at=crossover
+    let margin = 180 + phase_at_crossover
+    if margin < scan_min
+      let scan_min = margin
+      let scan_level = $scan[$k]
+    end
+    let point_index = point_index + 1
+  end
+  let mode_index = mode_index + 1
+end
+echo "pm_scan_min_deg = $&scan_min"
+echo "pm_scan_min_level_v = $&scan_level"
 .endc
 .end

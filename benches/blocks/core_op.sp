@@ -51,7 +51,7 @@ repeat 3
     let offset_mv = 1e3*(v(out) - v(inp))
     let iq_ma = 1e3*@n.xcore.xoutput.xout_n.nsg13_hv_nmos[ids]
     echo "supply_$modes[$m]_$levels[$k]_ma = $&supply_ma"
-    let bias_on_v = v(xcore.xoutput.bias_on)
+    let bias_on_v = v(xcore.bias_on)
     echo "bias_on_$modes[$m]_$levels[$k]_v = $&bias_on_v"
     if mode_index = 3
       * released output: out stays on the load's mid-supply

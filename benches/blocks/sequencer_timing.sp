@@ -75,7 +75,7 @@ Cselect_31 select_31 0 5f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(clk) v(busy) v(ready) v(track) v(bus_reset) v(core_hold) v(select_0) v(select_1) v(select_2) v(select_3) v(select_4) v(select_5) v(select_6) v(select_7) v(select_8) v(select_9) v(select_10) v(select_11) v(select_12) v(select_13) v(select_14) v(select_15) v(select_16) v(select_17) v(select_18) v(select_19) v(select_20) v(select_21) v(select_22) v(select_23) v(select_24) v(select_25) v(select_26) v(select_27) v(select_28) v(select_29) v(select_30) v(select_31)
+save v(vdd) v(clk) v(bias_enable) v(busy) v(ready) v(track) v(bus_reset) v(core_hold) v(select_0) v(select_1) v(select_2) v(select_3) v(select_4) v(select_5) v(select_6) v(select_7) v(select_8) v(select_9) v(select_10) v(select_11) v(select_12) v(select_13) v(select_14) v(select_15) v(select_16) v(select_17) v(select_18) v(select_19) v(select_20) v(select_21) v(select_22) v(select_23) v(select_24) v(select_25) v(select_26) v(select_27) v(select_28) v(select_29) v(select_30) v(select_31)
 tran 0.1n 1280n 0 1n
 rusage time
 
@@ -88,6 +88,8 @@ let first_read = 46
 
 * READY, TRACK AND BUSY
 let ready_rise = -1
+let enable_rise = -1
+meas tran enable_rise when v(bias_enable)=$&half rise=1
 let hold_edge = -1
 let track_fall = -1
 let busy_rise = -1
@@ -101,6 +103,7 @@ meas tran busy_rise when v(busy)=$&half rise=1
 meas tran end_edge when v(clk)=$&half rise=78
 meas tran busy_fall when v(busy)=$&half fall=1
 meas tran track_rise when v(track)=$&half rise=1
+let ready_cycles = (ready_rise - enable_rise)/7.025n
 let read_edge = -1
 meas tran read_edge when v(clk)=$&half rise=$&first_read
 let track_fall_delay = track_fall - hold_edge
@@ -123,6 +126,9 @@ let select_after_hold_min = 1
 let high_min = 10
 let glitch_max = -1
 let failed = 0
+if hold_edge lt 0 or track_fall lt 0 or busy_rise lt 0 or end_edge lt 0 or busy_fall lt 0 or track_rise lt 0 or read_edge lt 0
+  let failed = 1
+end
 let k = 0
 while k < 32
   let n = first_read + k
@@ -209,7 +215,7 @@ while k < 32
     let glitch_max = peak
   end
 
-  if edge lt 0 or select_rise lt 0 or select_fall lt 0 or reset_fall lt 0 or hold_rise lt 0 or hold_fall lt 0 or level lt 0
+  if enable_rise lt 0 or ready_rise lt 0 or edge lt 0 or select_rise lt 0 or select_fall lt 0 or reset_fall lt 0 or hold_rise lt 0 or hold_fall lt 0 or level lt 0
     let failed = failed + 1
   end
   if k gt 0 and reset_rise lt 0
@@ -220,7 +226,7 @@ end
 
 * RESULTS
 echo "vdd_logic = $&vlogic"
-echo "ready_rise_ns = $&ready_rise"
+echo "ready_after_enable_cycles = $&ready_cycles"
 echo "select_rise_delay_max = $&select_rise_max"
 echo "select_rise_delay_min = $&select_rise_min"
 echo "select_fall_delay_max = $&select_fall_max"

@@ -6,83 +6,87 @@ The core is a unity-gain follower after the compact rail-to-rail amplifier of Ho
 
 | subcircuit | ports, in order |
 |---|---|
-| input_stage | inp inn fold_n_left fold_n_right fold_p_left fold_p_right ib vdd vss |
+| input_stage | inp inn fold_n_left fold_n_right fold_p_left fold_p_right ib bias_on bias_off vdd vss |
 | summing_stage | fold_n_left fold_n_right fold_p_left fold_p_right gate_p gate_n ib_float ib_cascode vdd vss |
-| output_stage | gate_p gate_n comp_n comp_p out ib vdd vss |
+| output_stage | gate_p gate_n comp_n comp_p out ib bias_on bias_off vdd vss |
 | driver_core | inp out vmid hold hold_b ib1 ib2 ib3 ib4 vdd vss |
 
-driver_core feeds ib1 to the input stage, ib2 to the floating source bias, ib3 to the class-AB bias and ib4 to the cascode bias. comp_n and comp_p are the top and bottom cascode sources on the output side (fold_n_right, fold_p_right). Each ib pin ends in a PMOS diode and sits near vdd - 0.93 V at 10 uA.
+driver_core feeds ib1 to the input stage, ib2 to the floating source bias, ib3 to the class-AB bias and ib4 to the cascode bias. comp_n and comp_p are the top and bottom cascode sources on the output side (fold_n_right, fold_p_right). Each ib pin ends in a PMOS diode and sits near vdd - 0.93 V at 10 uA. bias_on and bias_off come from the off-state detector in the output stage and enable the slew boosters in the input stage.
 
 The in+ devices sit on the output side of both mirrors, so in+ rising pulls both output gates down. in- is switched by two equal TGs (NMOS 16/0.6 um, PMOS 40/0.5 um): to out while hold is low, to vmid while hold is high.
+
+## Slew boost
+
+Two small devices have their gates on in+ and their sources on in-, which follows out through the feedback TG. The NMOS conducts when in+ is a threshold above in- and pulls current out of fold_n_right, the PMOS conducts when in+ is a threshold below in- and pushes current into fold_p_right. Each adds to the pair current in the direction of the step while the step is large, and both are off at balance, so they change neither the loop gain nor the offset. The NMOS peaks at 0.94 mA at the slow corner and 1.7 mA at the fast corner. The PMOS is kept small because the top mirror must follow the Miller current in a falling step (see core-slew.md). A series switch on each, driven by bias_on or bias_off, opens the path while the bias is off (see core-off-state.md).
 
 ## Currents (fast mode, tt, output at vmid)
 
 | branch | current |
 |---|---|
-| P tail, 34x ib1 | 340 uA |
-| output quiescent current | 1.21 mA |
+| P tail, 34x ib1 | 336 uA |
+| floating source | 204 uA |
+| top and bottom mirror, each side | 288 uA |
+| output quiescent current | 1.36 mA |
 | off-state detector | 9 uA |
-| core supply | 1.98 mA fast, 1.05 mA slow |
-| core supply, bias removed | 14 nA (0.36 uA at the slow corner) |
+| core supply | 2.40 mA fast, 1.28 mA slow |
+| core supply, bias removed | 33 nA (0.76 uA at the slow corner) |
 
-The current switch is a copy of a P pair device whose gate sits on vdd/2 from an rppd divider. The divider's header PMOS shares the ib1 pin diode's gate, so it is off without bias. vmid is not used as the reference, because the loop bench drives the vmid port with the loop signal.
+The current switch is a PMOS with 2.4 times the W/L of a pair device, whose gate sits on 0.52 of vdd from an rppd divider. The divider's header PMOS shares the ib1 pin diode's gate, so it is off without bias. vmid is not used as the reference, because the loop bench drives the vmid port with the loop signal.
 
 The output gates are pulled to their off rails (gate_p to vdd, gate_n to vss) until the class-AB bias flows. A 4x copy of the ib3 pin diode pulls bias_on to vdd against about 360 kOhm of rppd, and one inverter makes bias_off for the NMOS pull-off. In slow mode bias_on sits 43 mV below vdd at tt.
 
 ## Loop gain bench
 
-benches/blocks/core_loop.sp holds the core in hold, so in- is connected to the vmid port through the hold TG, which has the size of the feedback TG and sees the same level. A 1 kH inductor closes the loop from out to the vmid port at DC, and a 1 F capacitor injects the AC signal there, so the loop gain is -v(out)/v(vmid). The load is 5 pF and 2 kOhm to a board mid-supply plus 0.3 pF of pad. The bus is 1 kOhm and 4.5 pF. The bench prints crossover, phase margin, gain margin and the input gm (loop gain at 10 MHz times 2 pi 10 MHz times 1.1 pF) for three levels in both modes.
+benches/blocks/core_loop.sp holds the core in hold, so in- is connected to the vmid port through the hold TG, which has the size of the feedback TG and sees the same level. A 1 kH inductor closes the loop from out to the vmid port at DC, and a 1 F capacitor injects the AC signal there, so the loop gain is -v(out)/v(vmid). The load is 5 pF and 2 kOhm to a board mid-supply plus 0.3 pF of pad. The bus is 1 kOhm and 4.5 pF. The bench prints crossover, phase margin, gain margin and the input gm (loop gain at 10 MHz times 2 pi 10 MHz times 1.1 pF) for three levels in both modes. It then scans vmid - 0.3 V to vmid + 0.3 V in 0.1 V steps in both modes and prints the lowest margin and its level, because the pair handover puts the worst point between the three levels.
 
 ## Results
 
-Loop gain, core_loop.sp, output at vmid - 1.16 V, vmid, vmid + 1.16 V:
+Loop gain, core_loop.sp, output at vmid - 1.16 V, vmid, vmid + 1.16 V. The last column is the lowest margin of the scan around vmid, both modes.
 
-| corner | mode | crossover (MHz) | phase margin (deg) | gain margin (dB) |
-|---|---|---|---|---|
-| tt | fast | 71 / 106 / 78 | 80.8 / 64.3 / 67.8 | 12.6 / 9.1 / 11.4 |
-| tt | slow | 50 / 72 / 55 | 83.0 / 66.2 / 70.6 | 12.5 / 9.5 / 11.1 |
-| slow | fast | 48 / 77 / 43 | 78.9 / 66.3 / 73.0 | 15.3 / 10.4 / 15.0 |
-| slow | slow | 35 / 52 / 37 | 81.4 / 68.5 / 73.6 | 14.8 / 10.8 / 13.4 |
-| fast | fast | 95 / 140 / 106 | 81.2 / 61.1 / 63.1 | 10.9 / 7.6 / 9.7 |
-| fast | slow | 65 / 94 / 73 | 82.9 / 63.3 / 66.4 | 11.4 / 8.2 / 9.8 |
-| slow_cold | fast | 70 / 107 / 68 | 82.9 / 65.7 / 69.7 | 12.7 / 8.6 / 12.2 |
-| slow_cold | slow | 49 / 73 / 53 | 84.5 / 67.7 / 71.0 | 13.1 / 9.2 / 10.8 |
+| corner | mode | crossover (MHz) | phase margin (deg) | gain margin (dB) | scan minimum (deg) |
+|---|---|---|---|---|---|
+| tt | fast | 72 / 95 / 65 | 79.9 / 62.9 / 68.6 | 15.8 / 13.4 / 15.1 | 62.1 at +0.1 V |
+| tt | slow | 50 / 65 / 46 | 81.6 / 65.1 / 70.4 | 16.6 / 14.3 / 15.4 | |
+| slow | fast | 49 / 69 / 41 | 77.9 / 64.5 / 71.6 | 17.9 / 14.3 / 17.2 | 64.1 at +0.1 V |
+| slow | slow | 36 / 48 / 30 | 80.2 / 66.9 / 73.2 | 18.5 / 15.6 / 17.4 | |
+| fast | fast | 95 / 124 / 89 | 80.3 / 60.6 / 65.2 | 14.2 / 11.9 / 13.3 | 59.5 at +0.1 V |
+| fast | slow | 65 / 83 / 61 | 81.5 / 62.8 / 67.0 | 15.4 / 12.9 / 13.7 | |
+| slow_cold | fast | 71 / 96 / 64 | 81.9 / 64.5 / 69.0 | 15.9 / 12.9 / 14.7 | 63.0 at +0.2 V |
+| slow_cold | slow | 49 / 65 / 45 | 83.3 / 66.8 / 70.9 | 17.4 / 14.2 / 15.0 | |
 
 Steps from vmid - 1.16 V to vmid + 1.16 V and back after a 2.5 ns core hold, core_step.sp. Settling is taken against the output at the end of each window (11.6 mV for 0.5%, 2.3 mV for 0.1%), from the start of the 0.5 ns input ramp.
 
 | corner | mode | slew up / down (V/us) | 0.5% up / down (ns) | 0.1% up / down (ns) | move in hold (mV) |
 |---|---|---|---|---|---|
-| tt | fast | 195 / 490 | 14.6 / 15.0 | 19.2 / 18.1 | -57 / +98 |
-| tt | slow | 90 / 117 | 28.6 / 25.9 | 30.0 / 34.7 | -2 / +46 |
-| slow | fast | 178 / 428 | 19.7 / 19.2 | 22.6 / 22.8 | -37 / +45 |
-| slow | slow | 86 / 112 | 33.2 / 30.1 | 36.1 / 38.6 | -1 / +31 |
-| fast | fast | 210 / 569 | 12.4 / 15.5 | 16.9 / 20.0 | -70 / +124 |
-| fast | slow | 96 / 124 | 25.4 / 28.5 | 30.4 / 31.6 | -6 / +53 |
-| slow_cold | fast | 169 / 396 | 17.2 / 17.4 | 18.3 / 28.5 | -50 / +74 |
-| slow_cold | slow | 80 / 91 | 31.7 / 33.0 | 32.9 / 48.6 | +5 / +38 |
+| tt | fast | 491 / 349 | 9.2 / 12.2 | 12.8 / 14.5 | -43 / +58 |
+| tt | slow | 274 / 424 | 13.5 / 19.6 | 32.3 / 31.1 | +1 / +22 |
+| slow | fast | 295 / 332 | 14.2 / 15.2 | 16.3 / 18.7 | -27 / +25 |
+| slow | slow | 225 / 358 | 22.1 / 23.1 | 32.6 / 27.8 | +2 / +15 |
+| fast | fast | 685 / 1088 | 9.3 / 10.6 | 17.7 / 18.1 | -59 / +82 |
+| fast | slow | 301 / 459 | 16.6 / 17.9 | 29.2 / 31.2 | -5 / +29 |
+| slow_cold | fast | 346 / 292 | 11.0 / 13.4 | 13.2 / 21.6 | -37 / +54 |
+| slow_cold | slow | 233 / 298 | 18.6 / 22.8 | 29.7 / 37.3 | +6 / +20 |
 
 Operating point and DC figures at tt, core_op.sp:
 
 | figure | low / mid / high |
 |---|---|
-| systematic offset, fast (mV) | -0.75 / -0.23 / -0.08 |
-| systematic offset, slow (mV) | -0.40 / -0.18 / -0.18 |
-| output NMOS current, fast (mA) | 1.56 / 1.21 / 0.72 |
-| vdd current, fast (mA) | 1.68 / 1.98 / 2.33 |
-| vdd current, slow (mA) | 0.90 / 1.05 / 1.43 |
+| systematic offset, fast (mV) | -0.53 / -0.28 / -0.47 |
+| systematic offset, slow (mV) | -0.18 / -0.22 / -0.52 |
+| output NMOS current, fast (mA) | 1.81 / 1.36 / 0.90 |
+| vdd current, fast (mA) | 2.14 / 2.40 / 2.75 |
+| vdd current, slow (mA) | 1.15 / 1.28 / 1.62 |
 
-The vdd current at the high level includes the 0.58 mA of load current. The input capacitance printed by the bench comes out negative (-43 / -77 / -61 fF at tt), which was not investigated further.
+The vdd current at the high level includes the 0.58 mA of load current. The input capacitance printed by the bench comes out negative (-54 / -105 / -73 fF at tt), which was not investigated further.
 
-In the whole port with the bias generator and the hold pins tied by sources (tt, 3.3 V), the ib pins sit at 2.37 V, each carries 10.0 uA, the output NMOS carries 1.22 mA and the port draws 1.99 mA from vdd.
+The offset sigma from 30 mismatch runs at tt is 3.5 mV (see core-offset.md).
 
-Offset sigma was not simulated. The pairs are now 23/0.7 um (PMOS) and 20/1.4 um (NMOS), about 1.1 mV and 1.3 mV sigma, so the hand estimate rises to about 2.1 mV at mid-scale and 2.7 mV at the extremes with the mirrors' 1.4 to 2.1 mV and 1 mV for the switches, above the 2.5 mV target and below the specification's 4 mV.
-
-CPU time at one corner: core_loop.sp 1.9 to 2.2 s, core_step.sp 1.9 to 3.3 s, core_op.sp 4.3 to 5.6 s.
+CPU time at one corner: core_loop.sp 2.9 to 4.2 s, core_step.sp 1.8 to 2.9 s, core_op.sp 4.2 to 7.0 s.
 
 ## Open items
 
-- The crossover at the slow corner reaches 43 MHz at the lowest-gm level against 120 MHz (see core-phase-margin.md).
-- The rising slew is 178 V/us at the slow corner and 169 V/us at slow_cold in fast mode, against 200 V/us.
-- At the slow corner the fast-mode steps settle to 0.5% at 19.7 ns (up) and 19.2 ns (down), against 17.5 ns. Slow mode settles within 35 ns at tt and slow.
+- The crossover at the slow corner is 41 MHz at the high level in fast mode, against 120 MHz (see core-phase-margin.md).
+- The offset sigma is 3.5 mV, above the 2.5 mV target and below the specification's 4 mV.
+- Rising steps carry a slow component of about 2.4 mV that settles over some 20 ns at every corner, so the 0.1% figures lag the 0.5% ones. It is not the switch reference, since a four times larger reference capacitor left it unchanged.
 - The whole read path needs a .nodeset of hold and hold_b to find its operating point when the hold pins come from the level shifter (core-operating-point.md).
 - The block benches take their corner from a fixed include of /tmp/arkod_corners/tt.inc, to be swapped for the sign-off header.
