@@ -116,14 +116,19 @@ def frame_figures(table, written, settle_ns):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def run_port_bench(figures, description):
+    """Reads a whole-port run and reports figures(table, written, settle_ns)."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--settle-ns", type=float, required=True)
     args = parser.parse_args()
     folder = run_dir()
     table = read_table(folder / "frame.txt", COLUMNS)
     written = read_samples(folder / "written.txt", CELLS)
-    report(frame_figures(table, written, args.settle_ns))
+    report(figures(table, written, args.settle_ns))
+
+
+def main():
+    run_port_bench(frame_figures, __doc__)
 
 
 if __name__ == "__main__":

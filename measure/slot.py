@@ -1,11 +1,8 @@
 """Slot figures: settling error after a full-scale change, and the trace of the previous sample."""
 
-import argparse
+from measure.frame import run_port_bench, select_rises
+from measure.waves import FULL_SCALE_V, MeasureError, main_guard, value_at
 
-from measure.frame import COLUMNS, select_rises
-from measure.waves import FULL_SCALE_V, MeasureError, main_guard, read_samples, read_table, report, run_dir, value_at
-
-CELLS = 32
 HOLD_S = 1e-6
 UP, UP_REFERENCE, DOWN, DOWN_REFERENCE = 1, 2, 3, 4
 AFTER_MINUS, AFTER_PLUS = 5, 7
@@ -57,13 +54,7 @@ def slot_figures(table, written, settle_ns):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--settle-ns", type=float, required=True)
-    args = parser.parse_args()
-    folder = run_dir()
-    table = read_table(folder / "frame.txt", COLUMNS)
-    written = read_samples(folder / "written.txt", CELLS)
-    report(slot_figures(table, written, args.settle_ns))
+    run_port_bench(slot_figures, __doc__)
 
 
 if __name__ == "__main__":

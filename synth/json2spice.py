@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON netlist of kit cells as a SPICE subcircuit.
-
-Cell pins follow the order of the kit's own .subckt lines, and every net
-takes a bracket-free name.
-"""
-
 import json
 import re
 import sys

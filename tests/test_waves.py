@@ -68,3 +68,10 @@ def test_missing_sample_fails(tmp_path):
 def test_garbled_samples_fail():
     with pytest.raises(MeasureError, match="not a sample line"):
         read_samples(CASES / "garbled_samples.txt", 3)
+
+
+def test_run_folder_must_be_given(monkeypatch):
+    from measure.waves import run_dir
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
+        run_dir()

@@ -10,6 +10,6 @@ The width spreads by 2.31 times from fast to slow in the kit's SPICE cells (dlyg
 
 ## Fix
 
-The pulses and the select gate now start from clk through a nand3 with a latched copy of the slot enable, instead of from the clock gate's output. This moved the bus_reset edge from 0.47 ns to about 0.2 ns at the slow corner. The time won went into one more sd1_1 in the pulse, and the gap chain after the core_hold release was cut from sd2_1 and sd1_1 to two sd1_1. A sweep of the timer alone gave 1.50 ns at fast and 3.48 ns at slow for the width, and 4.49 ns for the select edge at slow.
+The pulses and the select gate now start from clk through a nand3 with a latched copy of the slot enable, instead of from the clock gate's output. This moved the bus_reset edge from 0.47 ns to about 0.2 ns at the slow corner. The time won went into one more sd1_1 in the pulse, and the gap chain after the core_hold release was cut from sd2_1 and sd1_1 to two sd1_1. In sequencer_timing the width is now 1.502 ns at fast and 3.505 ns at slow, and the select edge at slow is 4.47 ns.
 
-No choice of the three delay cells gives both limits with margin. The gap from bus_reset to select is therefore about 0.33 ns at the fast corner, under the 0.5 ns that we wanted to keep for shifter skew.
+No choice of the three delay cells gives both limits with margin, and the slow corner still ends 5 ps above 3.5 ns. The gap from bus_reset to select is 0.31 ns at the fast corner and 0.48 ns at tt, under the 0.5 ns that we wanted to keep for shifter skew.
