@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build frame test pytest signoff stimulus crossings clean
+.PHONY: all build frame test pytest signoff stimulus block clean
 
 all: build
 
@@ -31,6 +31,15 @@ signoff: build
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# BLOCK BENCHES
+# One block bench at one corner or crossing, outside CI: make block BENCH=shifter_select CORNER=fs_hot
+BENCH ?= shifter_select
+CORNER ?= tt
+block: sequencer
+	$(PYTHON) benches/blocks/corner.py $(CORNER)
+	cd build/blocks && SPICE_USERINIT_DIR=$$PWD ngspice -b ../../benches/blocks/$(BENCH).sp > $(BENCH).$(CORNER).log 2>&1; \
+	status=$$?; grep -E "^[A-Za-z_0-9]+ *= " $(BENCH).$(CORNER).log; exit $$status
 
 clean:
 	rm -rf build

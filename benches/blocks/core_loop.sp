@@ -1,5 +1,5 @@
 driver core loop gain, broken at the inverting input
-.include /tmp/arkod_corners/tt.inc
+.include ../../build/blocks/corner.inc
 .include ../../analog/input_stage.sp
 .include ../../analog/summing_stage.sp
 .include ../../analog/output_stage.sp

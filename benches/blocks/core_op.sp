@@ -1,5 +1,5 @@
 driver core operating point, offset, input capacitance and supply current
-.include /tmp/arkod_corners/tt.inc
+.include ../../build/blocks/corner.inc
 .include ../../analog/input_stage.sp
 .include ../../analog/summing_stage.sp
 .include ../../analog/output_stage.sp

@@ -1,6 +1,5 @@
 sequencer timing smoke bench, one fast frame
-.include /tmp/arkod_corners/tt.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../../build/blocks/corner.inc
 .include ../../build/sequencer/sequencer.spice
 
 .param slot=28.1n

@@ -1,6 +1,5 @@
 storage cell held-sample leakage
-.include /tmp/arkod_corners/tt.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../../build/blocks/corner.inc
 .include ../../analog/level_shifter.sp
 .include ../../analog/storage_cell.sp
 

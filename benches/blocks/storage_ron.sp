@@ -1,5 +1,5 @@
 storage cell switch resistance
-.include /tmp/arkod_corners/tt.inc
+.include ../../build/blocks/corner.inc
 .include ../../analog/storage_cell.sp
 
 * SUPPLIES
