@@ -19,5 +19,11 @@ cready ready 0 10f
 * capacitors start at mid-supply so that the board's 100 nF needs no 50 us to charge.
 .ic v(vmid_board)={vdd/2} v(vmid)={vdd/2} v(xdut.xport.vref)={vdd/2} v(xdut.xport.bus)={vdd/2} v(out)={vdd/2}
 .tran 0.05n {frame_end} 0 0.5n uic
+
+* TOLERANCE
+* The whole port with its sequencer runs at reltol 1e-3, which cuts its CPU time 2.5 to 4 times.
+* Against 1e-4 at tt, the slot error of slot_fast moved from 0.103% to 0.105% of full scale and the
+* select delay of frame_fast by 65 ps, so a figure within 0.05% of its limit is not conclusive here.
+.option reltol=1e-3
 .include fixture/port_run.inc
 .end
