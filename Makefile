@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build frame test pytest signoff stimulus block clean
+.PHONY: all deps build frame test pytest signoff stimulus block clean
 
 all: build
 
@@ -16,9 +16,13 @@ build: sequencer
 stimulus:
 	$(PYTHON) benches/stimulus.py
 
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+
 # MAIN JOB
 # A random frame written and read on transistors at the typical corner.
-frame: build
+frame: deps build
 	$(SIGNOFF) sim signoff/arkod.toml frame_fast --corner tt
 	$(PYTHON) -m measure.plot_frame build/signoff/arkod.sim.frame_fast/spec/frame_fast/tt build/frame_fast_tt.png
 

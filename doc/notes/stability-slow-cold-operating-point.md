@@ -1,0 +1,33 @@
+# Loop bench without an operating point at slow_cold
+
+## Symptom
+
+In the sign-off run the stability bench gave no phase margin at slow_cold. Its post script refused the
+slow-mode, high-level case, whose loop gain read -103 dB with +95 degrees at 1 kHz. The five other cases
+at that corner, and every case at tt, slow and fast, were measured (worst 60.6 deg at fast).
+
+## Cause
+
+For that case gmin stepping and source stepping both fail, and ngspice falls back to a transient
+operating point. The bench closes the loop at DC through a 1 kH inductor and injects through a 1 F
+capacitor, and in the transient fallback the capacitor holds in- at 0 V while the inductor passes no
+current. The AC run then starts from a point with out at 2.965 V and in- near 0 V, which is no
+operating point of the follower. The port itself works there: slot_slow at slow_cold reads its +FS
+cells to within 0.085% of full scale.
+
+## Attempts
+
+Each was run on a copy of the slow_cold deck of that one case (slow mode, in+ at vmid + 1.16 V).
+
+| attempt | result |
+|---|---|
+| .nodeset of hold, hold_b, out, in-, bus and the hold shifter's nodes | fails the same way |
+| the same at the case's own output level | fails the same way |
+| .nodeset of the core's bias_on and bias_off as well | fast mode converges, slow mode still fails |
+| gminsteps and srcsteps of 100 | the transient fallback stops with "timestep too small" |
+| a 1 GOhm resistor in place of the inductor | converges to out 2.965 V with in- at 1.50 V, a state held by the slew boosters, so no loop |
+| inductor and capacitor of 1 H and 1 uF, 1 mH and 1 nF, 10 uH and 10 pF | fails, or the fallback ends away from the follower's point |
+
+The case stays unmeasured and the phase_margin row stays on the pending list. The next step is a loop
+break that keeps a DC path in the transient fallback, for example Middlebrook's injection inside a
+bench copy of the feedback path, or a first operating point in fast mode handed on as a full .nodeset.
