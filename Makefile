@@ -31,7 +31,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
