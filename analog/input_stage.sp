@@ -10,7 +10,7 @@ xtail tail_p ib vdd vdd sg13_hv_pmos w=255u l=1u ng=17
 * wide for gm at the low end of the range, 16 um2 for 1.1 mV
 * Bulk on the common source to keep the pair alive closer to vdd.
 xpair_p_plus fold_p_right inp tail_p tail_p sg13_hv_pmos w=26u l=0.62u ng=4
-xpair_p_minus fold_p_left inn tail_p tail_p sg13_hv_pmos w=26u l=0.62u ng=4
+xpair_p_minus fold_p_left inn tail_p tail_p sg13_hv_pmos w=26u l=0.62u ng=4 $ matched to xpair_p_plus
 
 * CURRENT SWITCH
 * 2.4 times the W/L of a pair device, so the full tail passes with tail_p low enough to keep
@@ -18,12 +18,12 @@ xpair_p_minus fold_p_left inn tail_p tail_p sg13_hv_pmos w=26u l=0.62u ng=4
 xswitch switch_out reference tail_p tail_p sg13_hv_pmos w=40u l=0.4u ng=8
 * 1:1 into the N tail, Vdsat about 0.25 V
 xswitch_diode switch_out switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4
-xtail_n tail_n switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4
+xtail_n tail_n switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4 $ matched to xswitch_diode
 
 * NMOS PAIR
 * Vov about 0.4 V at 170 uA, 28 um2 for 1.3 mV
 xpair_n_plus fold_n_right inp tail_n vss sg13_hv_nmos w=18.4u l=1.52u ng=4
-xpair_n_minus fold_n_left inn tail_n vss sg13_hv_nmos w=18.4u l=1.52u ng=4
+xpair_n_minus fold_n_left inn tail_n vss sg13_hv_nmos w=18.4u l=1.52u ng=4 $ matched to xpair_n_plus
 
 * SWITCH REFERENCE
 * The header shares the pin diode's gate, so the divider draws nothing while the bias is off.

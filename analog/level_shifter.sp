@@ -2,7 +2,7 @@
 
 * INPUT COMPLEMENT
 XIN_N in_b in vss vss sg13_lv_nmos w=0.74u l=0.13u         $ inv_1 sizes
-XIN_P in_b in vdd_logic vdd_logic sg13_lv_pmos w=1.12u l=0.13u
+XIN_P in_b in vdd_logic vdd_logic sg13_lv_pmos w=1.12u l=0.13u   $ inv_1 sizes
 
 * LATCH
 * The pull-downs see only vdd_logic on their gates, so they are wide and the pull-ups narrow.
@@ -20,11 +20,11 @@ XMN3 y absent vss vss sg13_hv_nmos w=1u l=0.6u              $ holds the latch at
 * OUTPUT DRIVERS
 * Both outputs follow node x. The extra inverter in the out path costs one small stage of skew.
 XB_N b x vss vss sg13_hv_nmos w=1u l=0.6u                   $ light load on x
-XB_P b x vdd vdd sg13_hv_pmos w=2u l=0.5u
+XB_P b x vdd vdd sg13_hv_pmos w=2u l=0.5u                    $ 2x XB_N, balanced edges
 XC_N c b vss vss sg13_hv_nmos w=0.8u l=0.6u                 $ phase inverter, kept small
-XC_P c b vdd vdd sg13_hv_pmos w=1.6u l=0.5u
+XC_P c b vdd vdd sg13_hv_pmos w=1.6u l=0.5u                  $ 2x XC_N, balanced edges
 XO_N out c vss vss sg13_hv_nmos w=2u l=0.6u                 $ one read switch and dummy in 0.3 ns
-XO_P out c vdd vdd sg13_hv_pmos w=5u l=0.5u
+XO_P out c vdd vdd sg13_hv_pmos w=5u l=0.5u                  $ 2.5x XO_N, balanced edges
 XOB_N out_b b vss vss sg13_hv_nmos w=2u l=0.6u              $ matched to XO_N
 XOB_P out_b b vdd vdd sg13_hv_pmos w=5u l=0.5u              $ matched to XO_P
 

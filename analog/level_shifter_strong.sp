@@ -2,7 +2,7 @@
 
 * INPUT COMPLEMENT
 XIN_N in_b in vss vss sg13_lv_nmos w=0.74u l=0.13u         $ inv_1 sizes
-XIN_P in_b in vdd_logic vdd_logic sg13_lv_pmos w=1.12u l=0.13u
+XIN_P in_b in vdd_logic vdd_logic sg13_lv_pmos w=1.12u l=0.13u   $ inv_1 sizes
 
 * LATCH
 XMN1 x in vss vss sg13_hv_nmos w=8u l=0.45u ng=2            $ flips against XMP1 at sf, 1.08 V
@@ -18,15 +18,15 @@ XMN3 y absent vss vss sg13_hv_nmos w=1u l=0.6u              $ holds the latch at
 * OUTPUT DRIVERS
 * Tapered by about five to 32 write switches and their wire. The phase inverter sits in the out_b path.
 XB_N b x vss vss sg13_hv_nmos w=1.5u l=0.6u                 $ light load on x
-XB_P b x vdd vdd sg13_hv_pmos w=3u l=0.5u
+XB_P b x vdd vdd sg13_hv_pmos w=3u l=0.5u                    $ 2x XB_N, balanced edges
 XC_N c b vss vss sg13_hv_nmos w=2u l=0.6u                   $ phase inverter
-XC_P c b vdd vdd sg13_hv_pmos w=4u l=0.5u
+XC_P c b vdd vdd sg13_hv_pmos w=4u l=0.5u                    $ 2x XC_N, balanced edges
 XMO_N mo b vss vss sg13_hv_nmos w=4u l=0.6u ng=2            $ predriver, out
-XMO_P mo b vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2
+XMO_P mo b vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2            $ 2.5x XMO_N, balanced edges
 XMB_N mb c vss vss sg13_hv_nmos w=4u l=0.6u ng=2            $ predriver, out_b, matched to XMO
-XMB_P mb c vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2
+XMB_P mb c vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2            $ 2.5x XMB_N, balanced edges
 XO_N out mo vss vss sg13_hv_nmos w=16u l=0.6u ng=4          $ 0.7 pF in about 0.4 ns
-XO_P out mo vdd vdd sg13_hv_pmos w=40u l=0.5u ng=8
+XO_P out mo vdd vdd sg13_hv_pmos w=40u l=0.5u ng=8           $ 2.5x XO_N, balanced edges
 XOB_N out_b mb vss vss sg13_hv_nmos w=16u l=0.6u ng=4       $ matched to XO_N
 XOB_P out_b mb vdd vdd sg13_hv_pmos w=40u l=0.5u ng=8       $ matched to XO_P
 

@@ -13,7 +13,7 @@ xcontrol_p gate_n class_ab_p gate_p vdd sg13_hv_pmos w=35u l=0.4u ng=4
 * CLASS-AB BIAS
 * pin diode and 10 uA source
 xdiode ib ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
-xsource class_ab_n ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
+xsource class_ab_n ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1  $ matched to xdiode
 * replicas at 1/8.75 of xcontrol_n and 1/125 of xout_n, for the gm that the phase margin needs
 xstack_n_control class_ab_n class_ab_n stack_n vss sg13_hv_nmos w=2u l=0.45u ng=1
 xstack_n_out stack_n stack_n vss vss sg13_hv_nmos w=0.72u l=0.6u ng=1
@@ -30,15 +30,15 @@ xsink class_ab_p stack_n vss vss sg13_hv_nmos w=1.0u l=0.6u ng=1
 xdetect bias_on ib vdd vdd sg13_hv_pmos w=30u l=1u ng=4
 * defines bias_on without bias, about 360 kOhm
 xdetect_load bias_on vss vss rppd w=0.5u l=69u b=9
-xinvert_n bias_off bias_on vss vss sg13_hv_nmos w=1u l=0.6u
-xinvert_p bias_off bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u
-xpull_off_p gate_p bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u
-xpull_off_n gate_n bias_off vss vss sg13_hv_nmos w=1u l=0.6u
+xinvert_n bias_off bias_on vss vss sg13_hv_nmos w=1u l=0.6u    $ drives two small gates
+xinvert_p bias_off bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u    $ twice xinvert_n, balanced edges
+xpull_off_p gate_p bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u  $ pull-off, small at the rated length
+xpull_off_n gate_n bias_off vss vss sg13_hv_nmos w=1u l=0.6u  $ pull-off, small at the rated length
 
 * MILLER COMPENSATION
 * 0.67 pF each into the cascode sources
 xmiller_n out comp_n cap_cmim w=20u l=22.4u
-xmiller_p out comp_p cap_cmim w=20u l=22.4u
+xmiller_p out comp_p cap_cmim w=20u l=22.4u                  $ matched to xmiller_n
 * bottom-plate estimate, 10% of each capacitor, plates on out
 cplate_n out vss 67f
 cplate_p out vss 67f

@@ -21,7 +21,7 @@ cready ready 0 10f
 .tran 0.05n {frame_end} 0 0.5n uic
 
 * TOLERANCE
-* The whole port with its sequencer runs at reltol 1e-3, which cuts its CPU time 2.5 to 4 times.
+* The whole port with its sequencer runs at reltol 1e-3, which cuts its CPU time 2.5 to 3 times.
 * Against 1e-4 at tt, the slot error of slot_fast moved from 0.103% to 0.105% of full scale and the
 * select delay of frame_fast by 65 ps, so a figure within 0.05% of its limit is not conclusive here.
 .option reltol=1e-3
