@@ -1,12 +1,12 @@
 .subckt output_stage gate_p gate_n comp_n comp_p out ib bias_on bias_off vdd vss
 
 * OUTPUT DEVICES
-* 1.35 mA quiescent at the rated lengths, since both gates swing nearly rail to rail
+* 1.24 mA quiescent at mid-scale (tt) at the rated lengths, since both gates swing nearly rail to rail
 xout_p out gate_p vdd vdd sg13_hv_pmos w=150u l=0.5u ng=25
 xout_n out gate_n vss vss sg13_hv_nmos w=90u l=0.6u ng=9
 
 * CLASS-AB CONTROL
-* carries the floating current, about 200 uA fast
+* carries the right branch's current: the mirror's 465 uA less half the tail, about 290 uA at mid-scale (tt)
 xcontrol_n gate_p class_ab_n gate_n vss sg13_hv_nmos w=17.5u l=0.45u ng=2
 xcontrol_p gate_n class_ab_p gate_p vdd sg13_hv_pmos w=35u l=0.4u ng=4
 
@@ -14,12 +14,13 @@ xcontrol_p gate_n class_ab_p gate_p vdd sg13_hv_pmos w=35u l=0.4u ng=4
 * pin diode and 10 uA source
 xdiode ib ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
 xsource class_ab_n ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1  $ matched to xdiode
-* replicas at 1/8.75 of xcontrol_n and 1/125 of xout_n, for the gm that the phase margin needs
-xstack_n_control class_ab_n class_ab_n stack_n vss sg13_hv_nmos w=2u l=0.45u ng=1
+* replicas at 1/15 of xcontrol_n and 1/125 of xout_n, which put the output at 1.24 mA at mid-scale (tt),
+* the gm that the phase margin needs
+xstack_n_control class_ab_n class_ab_n stack_n vss sg13_hv_nmos w=1.167u l=0.45u ng=1
 xstack_n_out stack_n stack_n vss vss sg13_hv_nmos w=0.72u l=0.6u ng=1
-* replicas at 1/125 of xout_p and 1/8.75 of xcontrol_p
+* replicas at 1/125 of xout_p and 1/15 of xcontrol_p
 xstack_p_out stack_p stack_p vdd vdd sg13_hv_pmos w=1.2u l=0.5u ng=1
-xstack_p_control class_ab_p class_ab_p stack_p vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xstack_p_control class_ab_p class_ab_p stack_p vdd sg13_hv_pmos w=2.333u l=0.4u ng=1
 xsink class_ab_p stack_n vss vss sg13_hv_nmos w=1.0u l=0.6u ng=1
 
 * OFF STATE

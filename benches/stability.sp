@@ -1,4 +1,4 @@
-Arkod follower loop gain, broken at the output, both modes and three output levels, core with its bias generator
+Arkod follower loop gain, injected at the output, both modes and three output levels, core with its bias generator
 .include fixture/board.inc
 .include fixture/bias.inc
 .param level=0
@@ -6,7 +6,7 @@ Arkod follower loop gain, broken at the output, both modes and three output leve
 
 * CONTROL
 * hold is asserted, so in- reaches the core's vmid pin through the hold switch, which is sized as the
-* feedback switch; the loop is closed from out to that pin by the inductor and opened for AC.
+* feedback switch; the loop runs from out to that pin through the injection source below.
 vhigh high 0 {vdd_logic}
 vslow_unit slow_drive 0 {slow_level*vdd_logic}
 xinv_on on_low high vdd_logic 0 sg13g2_inv_1
@@ -23,15 +23,19 @@ rread sample bus 1k
 cbus bus 0 4.5p
 
 * LOOP BREAK
-lbreak out inverting 1k
-cinject inverting test 1
-vtest test 0 dc 0 ac 1
+* Voltage injection in series with the feedback path: at DC the loop is closed, so any operating
+* point that ngspice finds, the transient one included, is the follower's own. The loop gain is
+* -v(out)/v(inverting), exact while the in- gate's impedance is far above that of out.
+vtest inverting out dc 0 ac 1
 
 * CORE
 xcore bus out inverting hold hold_b ib1 ib2 ib3 ib4 vdd 0 driver_core
 
 .control
 set num_threads=1
+* the transient operating point, where gmin and source stepping fail (slow mode, high level, slow_cold),
+* runs 3 us in steps of 10 ns; at the default 100 ns steps it stopped with "timestep too small"
+optran 1 1 1 10n 3u 0
 set modes = ( fast slow )
 set levels = ( low mid high )
 set offsets = ( -1.16 0 1.16 )

@@ -166,7 +166,7 @@ def slot(mode):
 
 # STATIC BENCHES
 
-READ_SLOT_NS = 80.0
+READ_SLOT_NS = 50.0
 WRITE_NS = 200.0
 
 
@@ -192,7 +192,7 @@ def static_sources(events, offsets, slow=0.0, enable=1.0, names=None):
 
 
 def read_sequence(order, hold_last=0.0):
-    """Reset, hold and select events reading the cells in order, one 80 ns slot each."""
+    """Reset, hold and select events reading the cells in order, one 50 ns slot each."""
     events = {"reset_initial": 1.0, "track_initial": 1.0, "reset": [], "hold": [], "track": [(WRITE_NS, 0.0)]}
     start = WRITE_NS + 30.0
     previous = None

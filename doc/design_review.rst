@@ -91,7 +91,7 @@ First round
      - serious
      - Only the frame and slot benches run the sequencer, on a 4x bench clock during the ready wait, and
        a slot is held by stopping clk. Static benches drive the shifters from kit cells. Linearity holds
-       80 ns a level.
+       50 ns a level.
      - The measured CPU time of each bench in the README, and the wall time of CI.
    * - S10
      - vmid takes the reset charge with no stated source. A 5 kOhm divider would move it by 69 mV, and a

@@ -36,3 +36,26 @@ Every variant lost the rising settling at the slow corner, by 7 to 10 ns, and th
 None of these was kept. The 30 runs take 12 s of CPU in all, core_loop.sp at the fast corner 5.7 to 6.0 s, core_step.sp at the slow corner 1.9 to 2.4 s. The rppd mismatch (1.5% um in the PDK's res_typ_mismatch section) is not part of these runs. At 1 kOhm and 62 um2 it would add an estimated 0.4 mV.
 
 A degenerated mirror needs a cascode bias that follows the mirror current, or 0.2 to 0.3 V more headroom than a 3.0 V supply leaves at the slow corner. The 2.5 mV target is still not met.
+
+## Fourth iteration: the fold current
+
+The slot-error fix at slow_cold (slot-error-slow-cold.md) raised the mirror current from 290 uA to
+about 415 uA at mid-scale. With the mirrors unchanged, the 30 samples of the port's offset bench gave
+5.32 mV, against 3.83 mV before. The core-alone estimate, the follower at tt with in+ through 1 kOhm
+and the mos_tt_mismatch section, seeds 1 to 30 (scratch deck, about 0.4 s a seed), was run for each
+variant:
+
+| variant | core-alone sigma (mV) | worst margin, fast corner (deg) | port offset_sigma (mV) |
+|---|---|---|---|
+| third iteration (290 uA) | 3.44 | 60.6 | 3.83 |
+| 415 uA, mirrors as before | 4.29 | 60.6 | 5.32 |
+| the same with 0.15 V more cascode headroom | 4.32 | 62.6 | 4.84 |
+| and top mirror 147/1.2 um | 3.61 | 58.6 | |
+| and bottom mirror 52.5/2.4 um | 3.38 | 53.7 | |
+| and bottom mirror 43.75/2 um (kept; 465 uA) | 3.36 | 56.0 | 3.93 |
+| the 2.4 um bottom mirror with 0.75 pF Miller capacitors | 3.38 | 57.6 | |
+| both mirrors at twice their L, same W | | 48.5 | |
+
+The margin is core_loop.sp's lowest of three levels and both modes. The kept variant meets the 4 mV
+row by 0.07 mV in the port, and the fast-corner margin by 0.9 deg in the port's stability bench
+(55.9 deg), so the offset and the margin now trade against each other at this mirror current.

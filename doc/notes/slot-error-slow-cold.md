@@ -40,11 +40,45 @@ The core's block step bench (core_step, a 2.32 V step from an ideal source) sett
 slow_cold, so the case needs the port's own sequence as well: the full 2.4 V change from +FS, the bus
 charge sharing and the release of hold.
 
-## Next steps
+## Cause, found with a scratch step bench
 
-- Give the folding nodes more headroom at slow_cold (cascode bias that tracks the mirror, or a lower
-  mirror Vov), and check that the N folding branch no longer leaves saturation during the change.
-- Repeat the falling step in core_step from +FS to -FS with the hold pulse of the port (2.5 to 3.3 ns at
-  slow_cold) and the bus charge sharing in place of the ideal source.
+A scratch copy of core_step.sp with the port's read sequence (two 4 pF cells behind 1.5 kOhm read
+switches, a 0.5 pF bus reset to vmid for 2.5 ns, the select 0.3 ns later and hold released 0.5 ns
+after that) reproduced the falling change at slow_cold, with 0.0 V probes on the mirrors:
 
-The row stays on the pending list with this figure.
+- At -FS the P pair is active, and the top mirror feeds the right branch with only its current less
+  the P pair's share: 203 uA at slow_cold, out of 372 uA in the bottom mirror.
+- During the fall the output drops at about 0.8 V/ns, so the 0.67 pF Miller capacitor on fold_n_right
+  draws about 0.53 mA from that node, more than the 203 uA. The top cascode turns off, fold_n_right
+  falls to 2.33 V, and gate_p is no longer fed. gate_p falls to 1.52 V while gate_n stands at 1.34 to
+  1.5 V, so both output devices conduct, the fall stalls between 5.5 and 7.5 ns, and the output then
+  overshoots and recovers.
+
+The headroom of the folding nodes was a second cause: at slow_cold the bottom mirror's drains sat at
+0.35 V, in triode at the mirror's current.
+
+## Fix
+
+The mirrors carry more current, their replicas in the floating source bias at 1/39 instead of 1/26,
+and the class-AB control replicas went from 1/8.75 to 1/15, so that the output keeps its quiescent
+current. The cascode bias devices are narrower, for 0.15 to 0.2 V more headroom at each folding node,
+and both mirrors are longer, which brought the offset back under 4 mV (core-offset.md). At mid-scale
+(tt) the mirrors now carry 465 uA instead of 290 uA, and the core draws 0.24 mA more.
+
+Attempts on the scratch step bench at slow_cold, error of the falling change 12 ns and 16 ns after the
+slot starts (the select comes 2.8 ns after it), the worst margin of core_loop.sp at the fast corner,
+and the port where it was run (`signoff sim`, slot_fast at slow_cold):
+
+| attempt | step error at 12 / 16 ns (mV) | margin, fast (deg) | port |
+|---|---|---|---|
+| third core iteration | 98 / 13 | 60.6 | 1.687% |
+| falling booster 1 um wide instead of 8 um | 115 / 16 | | |
+| 0.15 V more cascode headroom alone | 90 / 16 | | |
+| mirror replicas at 1/39 (mirrors 1.5 times) | 70 / 6.8 | 58.7 | |
+| and class-AB control replicas at 1/15 | 70 / 6.8 | 60.6 | 0.422%, offset 5.32 mV |
+| replicas at 1/52 and 1/20 (mirrors 1.9 times) | 59 / 4.9 | 59.5 | |
+| 1/39 and 1/15 with headroom and longer mirrors (kept) | 66 / 8.8 | 56.0 | 0.464%, offset 3.93 mV |
+
+The kept core meets the 0.5% row at slow_cold by 0.036%. Its rising change reads -0.116%. The
+whole-port decks run at reltol 1e-3, whose effect at tt was 0.002% (benches-cpu-time.md), so the margin
+is small but larger than that.

@@ -31,3 +31,30 @@ Each was run on a copy of the slow_cold deck of that one case (slow mode, in+ at
 The case stays unmeasured and the phase_margin row stays on the pending list. The next step is a loop
 break that keeps a DC path in the transient fallback, for example Middlebrook's injection inside a
 bench copy of the feedback path, or a first operating point in fast mode handed on as a full .nodeset.
+
+## Fix
+
+The loop is now opened by voltage injection: a 0 V source with AC 1 V in series between out and the
+in- path (`vtest inverting out dc 0 ac 1`), and the loop gain is still -v(out)/v(inverting). At DC the
+loop stays closed, so the transient operating point, where ngspice falls back to one, is the
+follower's own point. The injection is exact while the in- gate's impedance is far above that of out,
+which holds near the crossover.
+
+Both breaks were run on the same sources at tt (`signoff sim ... stability --corner tt`, the core of
+the slot-error fix's first step):
+
+| case at tt | margin, inductor and 1 F (deg) | margin, voltage injection (deg) |
+|---|---|---|
+| fast mode, low / mid / high | 79.9 / 62.9 / 68.6 | 78.4 / 62.7 / 70.1 |
+| slow mode, low / mid / high | 81.6 / 65.1 / 70.3 | 80.7 / 65.3 / 71.3 |
+
+With the final core of slot-error-slow-cold.md the slow-mode high-level case at slow_cold failed once
+more: gmin and source stepping failed, and the transient fallback stopped with "timestep too small"
+at its default 100 ns steps. The deck now sets `optran 1 1 1 10n 3u 0`, 10 ns steps over 3 us, and
+all six cases were measured at every corner (`signoff sim`, one corner at a time):
+
+| corner | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| pm_min_deg | 58.8 | 61.7 | 55.9 | 63.3 |
+
+The worst case is fast mode at mid-scale at every corner.

@@ -1,0 +1,34 @@
+# Noise bench without an operating point at slow_cold
+
+## Symptom
+
+At slow_cold the noise deck finds no operating point: dynamic gmin stepping, true gmin stepping and
+source stepping each fail after about a minute, and the transient operating point that ngspice then
+tries does not finish within the bench's 10 minutes. At tt, slow and fast the operating point converges,
+so the row (a stretch row) has figures there only.
+
+## Attempts
+
+Each was run on copies of that run's deck with ngspice alone, on the core of the slot-error fix's first
+step (E7 in slot-error-slow-cold.md), up to 15 minutes each.
+
+| attempt | slow_cold | tt |
+|---|---|---|
+| `.nodeset` of every level shifter's latch and driver nodes (36 shifters) | stepping fails, transient not done in 5 min | |
+| shifter nodesets, `.ic` of the board's vmid at vdd/2, `optran 0 0 0 50n 5u 0` (transient point only) | converged in 34 s: out 1.4984 V, core noise 293 uV | |
+| `.ic` of the board's vmid, `optran 0 0 0 50n 5u 0`, no shifter nodesets | | transient point fails, "timestep too small" |
+| `.ic` of the board's vmid, `optran 1 0 0 50n 5u 0` | transient point fails | transient point fails |
+| `.ic` of the board's vmid, `optran 1 1 1 50n 5u 0` | stepping and transient point fail | Newton converges, 347.9 uV |
+| shifter nodesets, `.ic`, `optran 1 1 1 50n 5u 0` | stepping and transient point fail | |
+| `.option rshunt=1e12`, `optran 1 1 1 50n 5u 0` | stepping and transient point fail | |
+
+Without the `.ic`, the transient point starts the board's 100 nF at 0 V, and at 5 us vmid had reached
+only 0.14 V. A 300 us transient point in 1 us steps stopped with "timestep too small" after 5 minutes.
+
+## State
+
+No attempt gives an operating point at every corner, so the deck is unchanged and noise at slow_cold
+stays unmeasured on the pending list. The one point found at slow_cold used the shifter nodesets with
+a transient-only search, which fails at tt. The next step is a command bench that runs the idle port as a
+transient from power-up, as the frame benches do, and hands its final node voltages to the noise deck
+as a full `.nodeset`.
