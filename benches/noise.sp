@@ -37,9 +37,16 @@ xdut board_sample board_sample board_sample board_sample board_sample board_samp
 set num_threads=1
 op
 print v(out) v(vmid) v(xdut.bus)
+* the operating point goes to noise.txt too, so that the post script can refuse a point away from idle
+let out_op = v(out)
+let vmid_op = v(vmid)
+set out_op = "$&out_op"
+set vmid_op = "$&vmid_op"
 noise v(out) vboard_sample dec 20 1e4 1e9
 setplot noise2
 let core_uv = onoise_total * 1e6
 echo "core_noise_uv = $&core_uv" > noise.txt
+echo "out_op_v = $out_op" >> noise.txt
+echo "vmid_op_v = $vmid_op" >> noise.txt
 .endc
 .end

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.noise import noise_figures, read_core
+from measure.noise import check_idle_point, noise_figures, read_core
 from measure.waves import MeasureError
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -36,3 +36,30 @@ def test_missing_or_garbled_core_noise_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("core_noise_uv = nan\n")
     with pytest.raises(MeasureError, match="not a positive"):
         read_core(tmp_path / "noise.txt")
+
+
+def idle_file(tmp_path, out, vmid):
+    path = tmp_path / "noise.txt"
+    path.write_text(f"core_noise_uv = 300\nout_op_v = {out}\nvmid_op_v = {vmid}\n")
+    return path
+
+
+def test_idle_point_is_accepted(tmp_path):
+    check_idle_point(idle_file(tmp_path, 1.6495, 1.65), vdd=3.3)
+
+
+def test_point_away_from_idle_fails(tmp_path):
+    # the transient fallback once ended with the board's vmid at 0.087 V and out beside it
+    with pytest.raises(MeasureError, match="vmid at 0.087"):
+        check_idle_point(idle_file(tmp_path, 0.0889, 0.0875), vdd=3.0)
+    # out 80 mV above and below vmid, both refused
+    with pytest.raises(MeasureError, match="80 mV from vmid"):
+        check_idle_point(idle_file(tmp_path, 1.73, 1.65), vdd=3.3)
+    with pytest.raises(MeasureError, match="-80 mV from vmid"):
+        check_idle_point(idle_file(tmp_path, 1.57, 1.65), vdd=3.3)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("core_noise_uv = 300\nvmid_op_v = 1.65\n")
+    with pytest.raises(MeasureError, match="no out_op_v"):
+        check_idle_point(tmp_path / "noise.txt", vdd=3.3)

@@ -21,6 +21,7 @@ step (E7 in slot-error-slow-cold.md), up to 15 minutes each.
 | `.ic` of the board's vmid, `optran 1 1 1 50n 5u 0` | stepping and transient point fail | Newton converges, 347.9 uV |
 | shifter nodesets, `.ic`, `optran 1 1 1 50n 5u 0` | stepping and transient point fail | |
 | `.option rshunt=1e12`, `optran 1 1 1 50n 5u 0` | stepping and transient point fail | |
+| shifter nodesets, `.ic`, `optran 1 1 1 10n 3u 0` (what rescued the loop bench) | transient point ends in 267 s at vmid 0.087 V, not the idle point | |
 
 Without the `.ic`, the transient point starts the board's 100 nF at 0 V, and at 5 us vmid had reached
 only 0.14 V. A 300 us transient point in 1 us steps stopped with "timestep too small" after 5 minutes.
