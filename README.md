@@ -43,65 +43,71 @@ Every gate that swings rail to rail uses L = 0.6 um (NMOS) or 0.5 um (PMOS), the
 ## Results
 
 All figures are on the schematic (no block is drawn yet). Rows at four corners come from the sign-off run
-of commit 4e08fab in a clean clone (`bash .ci/run`, 72 minutes of wall time on 8 cores). The runs marked
-"alone" are `signoff sim signoff/arkod.toml BENCH --corner CORNER` of the same sources, made because the
-sign-off run hit the bench's time-out there; the time-outs are now longer. The corners are tt (3.3 V,
-27 C), slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V, -40 C, wcs).
+of commit cbbabe0 in a clean clone (`bash .ci/run`, 64 minutes of wall time on 8 cores). The corners are
+tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V,
+-40 C, wcs). That run ended SIGNOFF FAIL because linearity and enable_settling had no operating point at
+slow_cold, which were not yet on the pending list; they now are, with the rows that are not built.
 
 | row | limit | tt | slow | fast | slow_cold | status |
 |---|---|---|---|---|---|---|
 | function_fast, wrong slots | 0 | 0 | 0 | 0 | 0 | met |
 | function_slow, wrong slots | 0 | 0 | | | | met (tt only) |
-| supply_fast (mA) | 3.2 | 2.58 | | | | met (tt only) |
-| supply_slow (mA) | 1.8 | 1.41 | | | | met (tt only) |
-| slot_error_fast (% FS) | 0.5 | 0.105 | 0.289 | 0.075 | **1.687** | unmet at slow_cold, pending |
-| slot_error_slow (% FS) | 0.5 | 0.073 | 0.098 | 0.153 | 0.085 | met on the schematic, pending the extracted core |
-| linearity (% FS) | 0.5 | 0.122 | 0.104 | 0.139 (alone) | 0.090 (alone) | met |
-| gain, stretch | 0.8 to 1.0 | 0.921 | 0.926 | | | reported |
-| offset_sigma (mV), 30 samples | 4 | 3.83 | | | | met (tt only) |
-| phase_margin (deg) | 55 | 62.9 | 65.3 | 60.6 | not measured | pending, see doc/notes/stability-slow-cold-operating-point.md |
-| enable_settling (ns) | 1000 | 164.5 | 158.5 | 138.5 | 215.5 (alone) | met |
-| noise, stretch (uV) | 300 | 333 | 360 | 315 | not finished in 10 min | missed, an estimate from .noise |
-| slot_error_fast_stretch (% FS) | 0.1 | 0.105 | 0.289 | 0.075 | 1.687 | missed |
+| supply_fast (mA) | 3.2 | 2.82 | | | | met (tt only) |
+| supply_slow (mA) | 1.8 | 1.54 | | | | met (tt only) |
+| slot_error_fast (% FS) | 0.5 | 0.031 | 0.205 | 0.022 | 0.464 | met on the schematic, pending the extracted core |
+| slot_error_slow (% FS) | 0.5 | 0.083 | 0.007 | 0.154 | 0.036 | met on the schematic, pending the extracted core |
+| linearity (% FS) | 0.5 | 0.109 | 0.146 | 0.129 | no operating point | pending at slow_cold |
+| gain, stretch | 0.8 to 1.0 | 0.921 | 0.925 | 0.915 | | reported |
+| offset_sigma (mV), 30 samples | 4 | 3.93 | | | | met (tt only) |
+| phase_margin (deg) | 55 | 58.8 | 61.7 | 55.9 | 63.3 | met |
+| enable_settling (ns) | 1000 | 169.5 | 181.5 | 141.5 | no operating point | pending at slow_cold |
+| noise, stretch (uV) | 300 | 354 | 377 | 333 | 304 | missed, an estimate from .noise |
+| slot_error_fast_stretch (% FS) | 0.1 | 0.031 | 0.205 | 0.022 | 0.464 | missed at slow and slow_cold |
 | model_agreement | 0.2 | | | | | not built |
 | sequencer_bench, sequencer_reset, sequencer_routing, sequencer_slack | | | | | | not built |
+
+Three rows are met with little margin: slot_error_fast at slow_cold (0.464% against 0.5%; the
+whole-port decks run at reltol 1e-3, which moved this figure by 0.002% at tt), offset_sigma (3.93 mV
+against 4) and phase_margin at fast (55.9 deg against 55). The driver core trades them against each
+other at its present mirror current (doc/notes/slot-error-slow-cold.md, doc/notes/core-offset.md), and
+at the ss_bcs crossing its fine scan reads 54.7 deg (doc/crossings.md).
 
 Other figures that the benches print, from the same run (fast mode, worst over the frame):
 
 | figure | tt | slow | fast | slow_cold | plan |
 |---|---|---|---|---|---|
-| slot_fast history_pct (% FS) | 0.053 | 0.040 | 0.089 | 0.046 | below 0.1 |
-| slot_slow history_pct (% FS) | 0.099 | 0.055 | 0.122 | 0.061 | below 0.1 |
-| frame gain | 0.919 | 0.924 | 0.913 | 0.925 | 0.89 or more |
+| slot_fast history_pct (% FS) | 0.053 | 0.039 | 0.088 | 0.044 | below 0.1 |
+| slot_slow history_pct (% FS) | 0.098 | 0.055 | 0.121 | 0.061 | below 0.1 |
+| frame gain | 0.921 | 0.926 | 0.914 | 0.927 | 0.89 or more |
 | select_delay_ns, slot edge to select at its switch | 3.56 | 5.75 | 2.39 | 5.06 | 6.6 or less |
-| reset_width_ns at the switch, least and most | 2.51 / 2.55 | 3.89 / 4.00 | 1.72 / 1.75 | 3.30 / 3.36 | 1.5 or more fast, 3.5 or less slow |
+| reset_width_ns at the switch, least and most | 2.52 / 2.55 | 3.92 / 4.00 | 1.72 / 1.75 | 3.30 / 3.36 | 1.5 or more fast, 3.5 or less slow |
 | window_ns, slot edge to the next reset at its switch | 28.87 | 29.43 | 28.61 | 29.21 | 29.0 or more |
-| loop crossover, fast mode, low and mid level (MHz) | 72 / 95 | 45 / 62 | 95 / 124 | | 120 or more at slow |
+| loop crossover, fast mode, low and mid level (MHz) | 72 / 94 | 44 / 61 | 94 / 121 | 49 / 64 | 120 or more at slow |
 
-The plan's timing targets missed here (reset width at slow, ADC window at fast and tt, crossover at
-slow, history at fast in slow mode) bind no row of the specification and are listed for the next
-iterations.
+The plan's targets missed here (reset width at slow, ADC window at fast and tt, crossover at slow,
+history at fast in slow mode, the 60 deg margin) bind no row of the specification and are listed for
+the next iterations.
 
-A random frame at tt, plotted by measure/plot_frame.py from a frame_fast run at tt with the second driver-core iteration:
+A random frame at tt, plotted by measure/plot_frame.py from the frame_fast run at tt of the same run:
 
 ![random frame at tt](doc/frame_fast_tt.png)
 
-CPU time of each bench at tt, measured alone with `signoff sim`:
+Wall time of each run in that sign-off run, with eight runs at once (from each run folder's files):
 
-| bench | CPU at tt | corners in the sign-off run |
+| bench | minutes a run | runs |
 |---|---|---|
-| frame_fast | 366 s (reltol 1e-3; 15 min at 1e-4) | 4 |
-| frame_slow | about 27 min at reltol 1e-4, not yet timed alone at 1e-3 | tt |
-| slot_fast | about 5 min (reltol 1e-3; 15 min at 1e-4) | 4 |
-| slot_slow | about 15 min at reltol 1e-4, not yet timed alone at 1e-3 | 4 |
-| linearity | about 3 min | 4 |
-| offset | about 1 min a sample | 30 samples at tt |
-| stability | 9 s | 4 |
-| startup | 34 s | 4 |
-| noise | about 2 min | 4 |
+| frame_fast | 25 to 27 | 4 corners |
+| frame_slow | 31 | tt |
+| slot_fast, slot_slow | 21 to 24 | 4 corners each |
+| linearity | 8 to 9 (tt, slow), 34 (fast) | 4 corners |
+| offset | about 1 | 30 samples at tt |
+| stability | under 1 | 4 corners |
+| startup | 2 (tt, slow), 7 (fast) | 4 corners |
+| noise | under 1, 3 at slow_cold | 4 corners |
 
-With eight runs at once each bench ran two to four times slower than alone, and the whole sign-off run
-took 72 minutes against the 30 that we aim for.
+Alone, at tt, frame_fast took 366 s of CPU and slot_fast about 5 minutes (reltol 1e-3, earlier core).
+The whole run took 64 minutes against the 30 that we aim for; the static benches run up to ten times
+slower per iteration at -40 C (doc/notes/cold-corner-cpu.md).
 
 ## Set-up and use
 

@@ -28,8 +28,10 @@ only 0.14 V. A 300 us transient point in 1 us steps stopped with "timestep too s
 
 ## State
 
-No attempt gives an operating point at every corner, so the deck is unchanged and noise at slow_cold
-stays unmeasured on the pending list. The one point found at slow_cold used the shifter nodesets with
-a transient-only search, which fails at tt. The next step is a command bench that runs the idle port as a
-transient from power-up, as the frame benches do, and hands its final node voltages to the noise deck
-as a full `.nodeset`.
+None of these attempts gave an operating point at every corner, so the deck kept its plain `op`. With
+the final core of slot-error-slow-cold.md, whose cascode bias leaves the folding nodes 0.1 to 0.15 V
+more headroom, dynamic gmin stepping converges at slow_cold: in the sign-off run of commit cbbabe0 the
+point was out 1.4995 V, vmid 1.5000 V, and noise ran in about 3 minutes. The deck now also writes that
+point to noise.txt, and measure/noise.py refuses a point with vmid more than 50 mV from vdd/2 or out
+more than 50 mV from vmid, so that a transient fallback that ends away from idle, as in the attempts
+above, fails instead of giving a figure.
