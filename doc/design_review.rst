@@ -61,7 +61,8 @@ First round
      - 60 degrees at the worst combination, every non-dominant pole at 2.5 times the highest crossover,
        gm within +-15%, the idle output device at Iq/4, 0.3 pF of pad in every load.
      - phase_margin row; the stability bench prints crossover, gain margin and phase margin at each level
-       and mode.
+       and mode. The 60 degree aim is not met: 55.9 degrees at the fast corner and 54.7 in the core's
+       fine scan at the ss_bcs crossing (pending: plan_timing, crossings).
    * - S6
      - The in+ gate charge across the pair handover was missing from the linearity budget, about 0.28%
        after endpoint correction, which made 0.58% in all.
