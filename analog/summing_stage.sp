@@ -40,7 +40,7 @@ xsink_float float_p stack_n vss vss sg13_hv_nmos w=1.683u l=2u ng=1 $ 1.5 times 
 xdiode_cascode ib_cascode ib_cascode vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
 xsource_cascode cascode_n ib_cascode vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1 $ matched to xdiode_cascode
 * Vgs about 1.54 V at 10 uA (tt), so the bottom mirror's drains sit near 0.56 V at mid-scale, 0.46 V
-* at slow_cold: at 0.6/2 um they sat at 0.35 V there, in triode at the mirror's higher current
+* at slow_cold: at 0.6/2 um they sat at 0.35 V there, too near ground for the mirror's higher current
 xbias_cascode_n cascode_n cascode_n vss vss sg13_hv_nmos w=0.4u l=2u ng=1
 xsink_cascode cascode_p cascode_n vss vss sg13_hv_nmos w=0.4u l=2u ng=1 $ matched to xbias_cascode_n
 * Vsg about 1.49 V at 10 uA (tt), so the top mirror's drains sit 0.42 V below vdd at mid-scale, 0.38 V

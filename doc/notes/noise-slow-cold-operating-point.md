@@ -9,8 +9,9 @@ so the row (a stretch row) has figures there only.
 
 ## Attempts
 
-Each was run on copies of that run's deck with ngspice alone, on the core of the slot-error fix's first
-step (E7 in slot-error-slow-cold.md), up to 15 minutes each.
+Each was run on copies of that run's deck with ngspice alone, up to 15 minutes each, on an intermediate
+core: the attempt of slot-error-slow-cold.md with replicas at 1/39 and 1/15 and the earlier mirrors and
+cascode bias.
 
 | attempt | slow_cold | tt |
 |---|---|---|

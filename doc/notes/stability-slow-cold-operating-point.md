@@ -40,8 +40,8 @@ loop stays closed, so the transient operating point, where ngspice falls back to
 follower's own point. The injection is exact while the in- gate's impedance is far above that of out,
 which holds near the crossover.
 
-Both breaks were run on the same sources at tt (`signoff sim ... stability --corner tt`, the core of
-the slot-error fix's first step):
+Both breaks were run on the same sources at tt (`signoff sim ... stability --corner tt`, on the
+intermediate core of slot-error-slow-cold.md with replicas at 1/39 and 1/15 and the earlier mirrors):
 
 | case at tt | margin, inductor and 1 F (deg) | margin, voltage injection (deg) |
 |---|---|---|
