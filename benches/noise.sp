@@ -48,5 +48,6 @@ let core_uv = onoise_total * 1e6
 echo "core_noise_uv = $&core_uv" > noise.txt
 echo "out_op_v = $out_op" >> noise.txt
 echo "vmid_op_v = $vmid_op" >> noise.txt
+rusage all
 .endc
 .end

@@ -61,5 +61,6 @@ repeat 2
   end
   let mode_index = mode_index + 1
 end
+rusage all
 .endc
 .end

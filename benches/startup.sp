@@ -12,16 +12,14 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 
 + sel_l16 sel_l17 sel_l18 sel_l19 sel_l20 sel_l21 sel_l22 sel_l23 sel_l24 sel_l25 sel_l26 sel_l27
 + sel_l28 sel_l29 sel_l30 sel_l31 reset_l track_l hold_l ib1 ib2 ib3 ib4 vdd vdd_logic 0 readout_port
 
-* start the solver with hold released, where the follower has DC feedback
-.nodeset v(xdut.hold)=0 v(xdut.hold_b)={vdd} v(out)={vdd/2} v(xdut.bus)={vdd/2} v(xdut.vref)={vdd/2}
-+ v(vmid)={vdd/2} v(xdut.xcore.inn)={vdd/2} v(xdut.xshift_hold.x)={vdd} v(xdut.xshift_hold.y)=0
-+ v(xdut.xshift_hold.b)=0 v(xdut.xshift_hold.c)={vdd}
+.include fixture/power_up.inc
 
-.tran 1n {startup_end} 0 5n
+.tran 1n {startup_end} 0 5n uic
 .control
 set num_threads=1
 save v(enable_l) v(slow_l) v(vdd_logic) i(vsupply) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
 run
+rusage all
 let enable_in = v(enable_l)
 let slow_in = v(slow_l)
 let logic = v(vdd_logic)

@@ -167,7 +167,9 @@ def slot(mode):
 # STATIC BENCHES
 
 READ_SLOT_NS = 50.0
-WRITE_NS = 200.0
+# The static decks start from a power-up. After 200 ns the first read still sat 0.2 mV above
+# the settled reading, so track falls only after 500 ns.
+WRITE_NS = 500.0
 
 
 def static_sources(events, offsets, slow=0.0, enable=1.0, names=None):
