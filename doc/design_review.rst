@@ -92,7 +92,8 @@ First round
      - serious
      - Only the frame and slot benches run the sequencer, on a 4x bench clock during the ready wait, and
        a slot is held by stopping clk. Static benches drive the shifters from kit cells. Linearity holds
-       50 ns a level.
+       50 ns a level. Every transient bench starts from a power-up with uic, since a DC point at -40 C
+       left the solver with about eight times the fill-in (doc/notes/cold-corner-cpu.md).
      - The measured CPU time of each bench in the README, and the wall time of CI.
    * - S10
      - vmid takes the reset charge with no stated source. A 5 kOhm divider would move it by 69 mV, and a

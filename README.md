@@ -42,11 +42,10 @@ Every gate that swings rail to rail uses L = 0.6 um (NMOS) or 0.5 um (PMOS), the
 
 ## Results
 
-All figures are on the schematic (no block is drawn yet). Rows at four corners come from the sign-off run
-of commit cbbabe0 in a clean clone (`bash .ci/run`, 64 minutes of wall time on 8 cores). The corners are
-tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V,
--40 C, wcs). That run ended SIGNOFF FAIL because linearity and enable_settling had no operating point at
-slow_cold, which were not yet on the pending list; they now are, with the rows that are not built.
+All figures are on the schematic (no block is drawn yet). They come from the sign-off run of commit
+d97da08 in a clean clone (`bash .ci/run` with an empty HOME, 49 minutes of wall time on 8 cores, ending
+SIGNOFF OPEN with every unmet row on the pending list). The corners are tt (3.3 V, 27 C), slow (ss,
+3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V, -40 C, wcs).
 
 | row | limit | tt | slow | fast | slow_cold | status |
 |---|---|---|---|---|---|---|
@@ -56,11 +55,11 @@ slow_cold, which were not yet on the pending list; they now are, with the rows t
 | supply_slow (mA) | 1.8 | 1.54 | | | | met (tt only) |
 | slot_error_fast (% FS) | 0.5 | 0.031 | 0.205 | 0.022 | 0.464 | met on the schematic, pending the extracted core |
 | slot_error_slow (% FS) | 0.5 | 0.083 | 0.007 | 0.154 | 0.036 | met on the schematic, pending the extracted core |
-| linearity (% FS) | 0.5 | 0.109 | 0.146 | 0.129 | no operating point | pending at slow_cold |
-| gain, stretch | 0.8 to 1.0 | 0.921 | 0.925 | 0.915 | | reported |
+| linearity (% FS) | 0.5 | 0.109 | 0.146 | 0.129 | 0.077 | met |
+| gain, stretch | 0.8 to 1.0 | 0.921 | 0.925 | 0.915 | 0.928 | reported |
 | offset_sigma (mV), 30 samples | 4 | 3.93 | | | | met (tt only) |
 | phase_margin (deg) | 55 | 58.8 | 61.7 | 55.9 | 63.3 | met |
-| enable_settling (ns) | 1000 | 169.5 | 181.5 | 141.5 | no operating point | pending at slow_cold |
+| enable_settling (ns) | 1000 | 170.5 | 182.5 | 141.5 | 217.5 | met |
 | noise, stretch (uV) | 300 | 354 | 377 | 333 | 304 | missed, an estimate from .noise |
 | slot_error_fast_stretch (% FS) | 0.1 | 0.031 | 0.205 | 0.022 | 0.464 | missed at slow and slow_cold |
 | model_agreement | 0.2 | | | | | not built |
@@ -92,22 +91,34 @@ A random frame at tt, plotted by measure/plot_frame.py from the frame_fast run a
 
 ![random frame at tt](doc/frame_fast_tt.png)
 
-Wall time of each run in that sign-off run, with eight runs at once (from each run folder's files):
+Time of each bench run in that sign-off run, in seconds, as each deck's `rusage all` prints it at the
+end of its run log. This ngspice reports elapsed time (its `cputime` keyword prints "Total elapsed
+time"); every run uses one thread, and by the times of the run folders' files signoff held at most
+eight runs at once on the eight cores, so the figures stand for CPU time with little waiting.
 
-| bench | minutes a run | runs |
-|---|---|---|
-| frame_fast | 25 to 27 | 4 corners |
-| frame_slow | 31 | tt |
-| slot_fast, slot_slow | 21 to 24 | 4 corners each |
-| linearity | 8 to 9 (tt, slow), 34 (fast) | 4 corners |
-| offset | about 1 | 30 samples at tt |
-| stability | under 1 | 4 corners |
-| startup | 2 (tt, slow), 7 (fast) | 4 corners |
-| noise | under 1, 3 at slow_cold | 4 corners |
+| bench | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| frame_fast | 1,181 | 1,164 | 1,233 | 1,234 |
+| frame_slow | 1,440 | | | |
+| slot_fast | 959 | 946 | 983 | 993 |
+| slot_slow | 1,030 | 1,024 | 1,079 | 1,081 |
+| linearity | 363 | 326 | 420 | 370 |
+| offset, each of 30 samples | 63 to 78, 2,070 in all | | | |
+| stability | 3.8 | 3.9 | 4.1 | 13.1 |
+| startup | 98 | 93 | 100 | 105 |
+| noise | 8.5 | 7.4 | 48.9 | 178 |
 
-Alone, at tt, frame_fast took 366 s of CPU and slot_fast about 5 minutes (reltol 1e-3, earlier core).
-The whole run took 64 minutes against the 30 that we aim for; the static benches run up to ten times
-slower per iteration at -40 C (doc/notes/cold-corner-cpu.md).
+Every transient bench starts from a power-up with `uic` and runs as fast at -40 C as at 27 C
+(doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point, and at -40 C they pay
+for it: noise carried 47,907 fill-in non-zeroes at fast and 87,967 at slow_cold against 6,281 at tt.
+The 59 runs add up to 18,559 s, which on eight cores is at least 39 of the run's 49 minutes; the spec
+check took 2,912 s.
+
+The main job, `make frame`, run alone on this machine from a fresh clone with an empty HOME at commit
+d97da08 (the Python packages were already installed by an earlier `.ci/run`), took 1,250 s of wall time
+and 1,252 s of user CPU time by `/usr/bin/time`, of which the frame_fast run at tt was 1,246 s in its
+own `rusage`. That is about 21 minutes on one core; eight runs at once on the eight cores cost each
+run no more time than that (1,181 s in the sign-off run above).
 
 ## Set-up and use
 
@@ -116,8 +127,8 @@ The project needs the machine's ngspice, Yosys and IHP SG13G2 kit under `$PDK_RO
 Two commands do all the set-up on a fresh machine and run the work:
 
 ```
-bash .ci/run          # installs what is used, builds from source, runs the tests and signoff
-make frame            # installs the Python packages, builds, then a random frame on transistors at typical, PNG in build/
+bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (about 49 minutes on 8 cores)
+make frame            # installs the Python packages, builds, then a random frame on transistors at typical (about 21 minutes), PNG in build/
 ```
 
 `.ci/run` ends with `make test`, which runs pytest on the measurement scripts, then `signoff run` on each configuration in signoff/, then prints signoff/pending. `make build` synthesises the sequencer and writes its SPICE netlist under build/sequencer/.

@@ -28,3 +28,8 @@ figures moved little against 1e-4:
 
 A looser step limit (2 ns) saved nothing more and moved the slot error to 0.1235 %, so it was not
 taken. The static benches keep reltol 1e-4.
+
+With the final core, frame_fast at tt took 1,246 s alone (`make frame` at commit d97da08, 1,252 s of
+user CPU time by `/usr/bin/time`) and 1,181 s in the sign-off run of the same commit with eight runs at
+once, so on this machine eight runs did not slow each other; the 366 s above were measured on an earlier
+core and deck and do not describe the present ones.

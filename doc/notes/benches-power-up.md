@@ -20,6 +20,8 @@ hold switch closed, both core inputs sit on vref and the follower has no DC feed
   no 50 us to charge. The ready wait then covers the bias settling, which the startup bench measures at
   171.5 ns at tt.
 - The startup bench starts enabled, drops enable at 100 ns and judges the rise 2 us later.
-- The static benches give a `.nodeset` with hold released and the follower nodes at mid-supply.
+- The static benches (linearity, offset, startup) start from the same power-up, through
+  benches/fixture/power_up.inc: a `.nodeset` start found no operating point at slow_cold and cost
+  eight times the fill-in at -40 C (cold-corner-cpu.md).
 
 The power-up costs about a minute of CPU for its first 100 ns in frame_fast at tt.

@@ -2,41 +2,63 @@
 
 ## Symptom
 
-In a whole sign-off run of commit 0e9bbc8 (all benches at once on 8 cores), linearity took 10 to 11
+In the sign-off run of commit 0e9bbc8 (all benches at once on 8 cores), linearity took 10 to 11
 minutes at tt and slow, 46 minutes at fast, and had not finished after its 60-minute limit at
-slow_cold, which failed the run. startup took 3 minutes at tt and 27 at slow_cold. Both corners that
-run slowly are at -40 C. The whole-port slot benches ran as fast at slow_cold as at tt.
+slow_cold. startup took 3 minutes at tt and 27 at slow_cold. In the run of cbbabe0, with the final
+core, linearity and startup found no operating point at slow_cold at all. Both slow corners are at
+-40 C. The whole-port frame and slot benches, which start from a power-up with `uic`, ran as fast at
+slow_cold as at tt.
 
 ## Cause
 
-The time goes into the sparse matrix factorisation. The startup deck of that run, cut to 300 ns and run
-alone at slow_cold with `rusage all`, and the same deck at 27 C with the ss models:
+The DC operating point, not the models. ngspice's sparse solver chooses its ordering once, when it
+first factors the matrix, and keeps it for the whole run. After a DC operating point with the -40 C
+models that ordering carries about eight times the fill-in of the same deck started with `uic`, and
+every later step of the transient pays for it in factor time. At slow_cold the operating point is not
+found at all.
 
-| startup deck, 300 ns | -40 C | 27 C |
-|---|---|---|
-| total analysis (s) | 194.4 | 15.5 |
-| matrix factor (s) | 165.3 | 2.6 |
-| matrix load (s) | 19.3 | 11.7 |
-| iterations | 2,614 | 2,057 |
+The startup deck with its `.nodeset` start (as of commit 19c3a22) and the same deck started from a
+power-up with `uic` (benches/fixture/power_up.inc), both cut to 300 ns, run one at a time with
+`rusage all` through `signoff sim ... --corner C` while a whole sign-off run held the eight cores, so
+the times compare with each other rather than with an idle machine:
 
-The linearity deck cut to 400 ns at the fast corner took 343 s against 71 s with the same models at
-27 C, for a similar number of iterations. A DC sweep of 200 devices of each kind (hv and lv MOS, rppd,
-cap_cmim) at -40 C and 27 C took the same time, so no single device model is slow in itself. We did
-not find which entries of the matrix make the factorisation slow.
+| 300 ns startup deck | start | elapsed (s) | matrix factor (s) | iterations | fill-in non-zeroes |
+|---|---|---|---|---|---|
+| tt | operating point | 14.9 | 1.7 | 1,751 | 6,297 |
+| tt | power-up, `uic` | 20.4 | 2.2 | 2,804 | 5,228 |
+| fast (-40 C) | operating point | 52.3 | 36.8 | 1,949 | 47,705 |
+| fast (-40 C) | power-up, `uic` | 22.5 | 2.4 | 3,131 | 5,228 |
+| slow_cold (-40 C) | operating point | 366.4, then stops | | 4,694 | 97,390 |
+| slow_cold (-40 C) | power-up, `uic` | 24.4 | 2.8 | 3,349 | 5,228 |
 
-| attempt on the 300 ns startup deck at slow_cold | result |
-|---|---|
-| `.option klu` | ngspice stops with "out of memory" on these OSDI models |
-| `.option pivtol=1e-10` | factor time not lower |
-| `.option pivrel=0.1` | factor time not lower, and the transient did not start |
-| `.option gmin=1e-10` | factor time not lower |
-| storage cells without their switches | 180 s against 196 s, so the cells are not the cause |
+At slow_cold the operating point fails after gmin stepping, source stepping and the transient start
+("Timestep too small; initial timepoint: trouble with node vdd"). From a power-up the fill-in is the
+same at every corner, and the cold corners cost what tt costs.
+
+Attempts before the cause was found, on the 300 ns deck at slow_cold with an earlier core (op start,
+194 s of which 165 s factoring): `.option klu` stops with "out of memory" on these OSDI models;
+`pivtol=1e-10`, `pivrel=0.1` and `gmin=1e-10` did not lower the factor time; storage cells without
+their switches took 180 s against 196 s. A DC sweep of 200 devices of each kind at -40 C and 27 C took
+the same time.
 
 ## Fix
 
-- The static benches read each level in 50 ns instead of 80 ns, since each read settles in well under
-  20 ns. The linearity run falls from 2.79 us to 1.83 us. Against 80 ns, the 30 offset samples moved
-  together by about -0.09 mV (samples 1 to 5, old core), so sigma does not change.
-- linearity may run 120 minutes instead of 60.
+- linearity, offset and startup start from a power-up with `uic` (benches/fixture/power_up.inc), as
+  the frame and slot benches do: the board's 100 nF, the vmid pad, the reservoir, the bus and the
+  output start at mid-supply. linearity and offset keep track high for 500 ns before the first read
+  (benches/stimulus.py, WRITE_NS). After 200 ns, the first read of a four-level linearity deck at tt
+  sat 0.2 mV above the trend of the rest; after 500 ns all four reads lay a constant -63 uV from those
+  of the operating-point start.
+- Every deck ends its control block with `rusage all`, so each run log carries its elapsed time, its
+  factor time and its fill-in.
+- linearity's time-out falls from 120 to 60 minutes and startup's from 60 to 30.
 
-The cause itself stays open; the whole run is longer than its 30-minute aim mostly because of it.
+In the sign-off run of commit d97da08 (eight runs at once, `rusage all` at the end of each run log),
+linearity took 363 s at tt, 326 at slow, 420 at fast and 370 at slow_cold, with 5,254 to 5,263 fill-in
+non-zeroes and 41 to 53 s of factoring; startup took 93 to 105 s at every corner with 5,228. Against
+the run of 0e9bbc8 (linearity 46 minutes at fast, startup 27 minutes at slow_cold) the cold corners now
+cost what the warm ones do.
+
+noise and stability still start from a DC operating point, which .noise and the loop-gain analysis
+need. In the same run noise carried 47,907 fill-in non-zeroes at fast and 87,967 at slow_cold against
+6,281 at tt, and took 49 s and 178 s against 8.5 s. These runs are short, so they are left so.
