@@ -1,5 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PACKAGES := numpy pytest matplotlib
+
+# Where the running Python refuses packages (an externally managed one), deps makes a virtual
+# environment here. It goes first on the path, so the benches' python3 finds the same packages.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -8,6 +14,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 
 include mk/sequencer.mk
+include mk/mismatch.mk
+include mk/crossings.mk
 
 # BUILD
 build: sequencer
@@ -18,7 +26,8 @@ stimulus:
 
 # PYTHON PACKAGES
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES) || \
+	  { $(PYTHON) -m venv $(VENV) && $(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PACKAGES); }
 
 # MAIN JOB
 # A random frame written and read on transistors at the typical corner.

@@ -7,23 +7,36 @@ xdiode ib ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
 xtail tail_p ib vdd vdd sg13_hv_pmos w=255u l=1u ng=17
 
 * PMOS PAIR
-* wide for gm at the low end of the range, 16 um2 for 1.1 mV
-* Bulk on the common source to keep the pair alive closer to vdd.
-xpair_p_plus fold_p_right inp tail_p tail_p sg13_hv_pmos w=26u l=0.62u ng=4
-xpair_p_minus fold_p_left inn tail_p tail_p sg13_hv_pmos w=26u l=0.62u ng=4 $ matched to xpair_p_plus
+* Four unit devices a side, 52 um in all: the kit draws the L offset once per instance, so units
+* average it, and the wider pair lowers the mirrors' share of the offset. Bulk on the common source
+* keeps the pair alive closer to vdd.
+xpair_p_plus_1 fold_p_right inp tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
+xpair_p_plus_2 fold_p_right inp tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
+xpair_p_plus_3 fold_p_right inp tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
+xpair_p_plus_4 fold_p_right inp tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
+xpair_p_minus_1 fold_p_left inn tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
+xpair_p_minus_2 fold_p_left inn tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
+xpair_p_minus_3 fold_p_left inn tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
+xpair_p_minus_4 fold_p_left inn tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
 
 * CURRENT SWITCH
-* 2.4 times the W/L of a pair device, so the full tail passes with tail_p low enough to keep
-* xtail in saturation at the top of the range (ss, 3.0 V).
+* 2.4 times the W/L of the first pair's devices, so the full tail passes with tail_p low enough to
+* keep xtail in saturation at the top of the range (ss, 3.0 V).
 xswitch switch_out reference tail_p tail_p sg13_hv_pmos w=40u l=0.4u ng=8
 * 1:1 into the N tail, Vdsat about 0.25 V
 xswitch_diode switch_out switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4
 xtail_n tail_n switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4 $ matched to xswitch_diode
 
 * NMOS PAIR
-* Vov about 0.4 V at 170 uA, 28 um2 for 1.3 mV
-xpair_n_plus fold_n_right inp tail_n vss sg13_hv_nmos w=18.4u l=1.52u ng=4
-xpair_n_minus fold_n_left inn tail_n vss sg13_hv_nmos w=18.4u l=1.52u ng=4 $ matched to xpair_n_plus
+* four units a side, 37 um by 1.52 um in all
+xpair_n_plus_1 fold_n_right inp tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
+xpair_n_plus_2 fold_n_right inp tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
+xpair_n_plus_3 fold_n_right inp tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
+xpair_n_plus_4 fold_n_right inp tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
+xpair_n_minus_1 fold_n_left inn tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
+xpair_n_minus_2 fold_n_left inn tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
+xpair_n_minus_3 fold_n_left inn tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
+xpair_n_minus_4 fold_n_left inn tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
 
 * SWITCH REFERENCE
 * The header shares the pin diode's gate, so the divider draws nothing while the bias is off.
@@ -39,10 +52,10 @@ xreference_cap reference vss cap_cmim w=20u l=20u
 * Each booster conducts only while in+ and in- differ by more than a threshold voltage, and
 * pulls on the cascode source in the direction of the step. Both are off at balance, so the
 * loop gain and the offset do not see them.
-* rising steps, a peak near 1 mA at ss
-xboost_n boost_n inp inn vss sg13_hv_nmos w=12u l=0.6u ng=2
-* falling steps, small because the top mirror must follow the Miller current
-xboost_p boost_p inp inn inn sg13_hv_pmos w=8u l=0.5u ng=1
+* rising steps; three times the first size, with the larger Miller capacitors
+xboost_n boost_n inp inn vss sg13_hv_nmos w=36u l=0.6u ng=6
+* falling steps, smaller because the top mirror must follow the Miller current
+xboost_p boost_p inp inn inn sg13_hv_pmos w=24u l=0.5u ng=3
 * Opened by the class-AB bias detector, so out sees no path through the boosters without bias.
 * wide, fold_n_right falls during the boost
 xenable_n boost_n bias_off fold_n_right vdd sg13_hv_pmos w=30u l=0.5u ng=4

@@ -1,12 +1,12 @@
 .subckt level_shifter_strong in out out_b vdd vdd_logic vss
 
 * INPUT COMPLEMENT
-XIN_N in_b in vss vss sg13_lv_nmos w=0.74u l=0.13u         $ inv_1 sizes
-XIN_P in_b in vdd_logic vdd_logic sg13_lv_pmos w=1.12u l=0.13u   $ inv_1 sizes
+XIN_N in_b in vss vss sg13_lv_nmos w=2.22u l=0.13u         $ inv_1 sizes times 3, for the rated-length pull-downs
+XIN_P in_b in vdd_logic vdd_logic sg13_lv_pmos w=3.36u l=0.13u   $ inv_1 sizes times 3
 
 * LATCH
-XMN1 x in vss vss sg13_hv_nmos w=8u l=0.45u ng=2            $ flips against XMP1 at sf, 1.08 V
-XMN2 y in_b vss vss sg13_hv_nmos w=8u l=0.45u ng=2          $ mirror of XMN1
+XMN1 x in vss vss sg13_hv_nmos w=16u l=0.6u ng=4            $ flips against XMP1 at sf, 1.08 V; rated L, x reaches vdd
+XMN2 y in_b vss vss sg13_hv_nmos w=16u l=0.6u ng=4          $ mirror of XMN1
 XMP1 x y vdd vdd sg13_hv_pmos w=1u l=0.5u                   $ loses to XMN1 at sf -40 C 3.6 V
 XMP2 y x vdd vdd sg13_hv_pmos w=1u l=0.5u                   $ mirror of XMP1
 

@@ -6,21 +6,22 @@ xout_p out gate_p vdd vdd sg13_hv_pmos w=150u l=0.5u ng=25
 xout_n out gate_n vss vss sg13_hv_nmos w=90u l=0.6u ng=9
 
 * CLASS-AB CONTROL
-* carries the right branch's current: the mirror's 465 uA less half the tail, about 290 uA at mid-scale (tt)
-xcontrol_n gate_p class_ab_n gate_n vss sg13_hv_nmos w=17.5u l=0.45u ng=2
-xcontrol_p gate_n class_ab_p gate_p vdd sg13_hv_pmos w=35u l=0.4u ng=4
+* carries the right branch's current: the mirror's 310 uA less half the tail, about 140 uA at mid-scale
+* (tt); rated lengths, since either drain reaches the far rail while the bias is off
+xcontrol_n gate_p class_ab_n gate_n vss sg13_hv_nmos w=23.3u l=0.6u ng=2
+xcontrol_p gate_n class_ab_p gate_p vdd sg13_hv_pmos w=43.75u l=0.5u ng=4
 
 * CLASS-AB BIAS
 * pin diode and 10 uA source
 xdiode ib ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
 xsource class_ab_n ib vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1  $ matched to xdiode
-* replicas at 1/15 of xcontrol_n and 1/125 of xout_n, which put the output at 1.24 mA at mid-scale (tt),
-* the gm that the phase margin needs
-xstack_n_control class_ab_n class_ab_n stack_n vss sg13_hv_nmos w=1.167u l=0.45u ng=1
-xstack_n_out stack_n stack_n vss vss sg13_hv_nmos w=0.72u l=0.6u ng=1
-* replicas at 1/125 of xout_p and 1/15 of xcontrol_p
-xstack_p_out stack_p stack_p vdd vdd sg13_hv_pmos w=1.2u l=0.5u ng=1
-xstack_p_control class_ab_p class_ab_p stack_p vdd sg13_hv_pmos w=2.333u l=0.4u ng=1
+* replicas at 1/10 of xcontrol_n and 1/139 of xout_n, which set the quiescent current from the gm that
+* the phase margin needs
+xstack_n_control class_ab_n class_ab_n stack_n vss sg13_hv_nmos w=2.33u l=0.6u ng=1
+xstack_n_out stack_n stack_n vss vss sg13_hv_nmos w=0.648u l=0.6u ng=1
+* replicas at 1/139 of xout_p and 1/10 of xcontrol_p
+xstack_p_out stack_p stack_p vdd vdd sg13_hv_pmos w=1.08u l=0.5u ng=1
+xstack_p_control class_ab_p class_ab_p stack_p vdd sg13_hv_pmos w=4.375u l=0.5u ng=1
 xsink class_ab_p stack_n vss vss sg13_hv_nmos w=1.0u l=0.6u ng=1
 
 * OFF STATE
@@ -37,10 +38,10 @@ xpull_off_p gate_p bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u  $ pull-off, small a
 xpull_off_n gate_n bias_off vss vss sg13_hv_nmos w=1u l=0.6u  $ pull-off, small at the rated length
 
 * MILLER COMPENSATION
-* 0.67 pF each into the cascode sources
-xmiller_n out comp_n cap_cmim w=20u l=22.4u
-xmiller_p out comp_p cap_cmim w=20u l=22.4u                  $ matched to xmiller_n
+* 0.93 pF each into the cascode sources
+xmiller_n out comp_n cap_cmim w=20u l=31u
+xmiller_p out comp_p cap_cmim w=20u l=31u                    $ matched to xmiller_n
 * bottom-plate estimate, 10% of each capacitor, plates on out
-cplate_n out vss 67f
-cplate_p out vss 67f
+cplate_n out vss 93f
+cplate_p out vss 93f
 .ends output_stage

@@ -1,4 +1,4 @@
-Arkod follower loop gain, injected at the output, both modes and three output levels, core with its bias generator
+Arkod follower loop gain, injected at the output, both modes and nine output levels, core with its bias generator
 .include fixture/board.inc
 .include fixture/bias.inc
 .param level=0
@@ -37,15 +37,17 @@ set num_threads=1
 * runs 3 us in steps of 10 ns; at the default 100 ns steps it stopped with "timestep too small"
 optran 1 1 1 10n 3u 0
 set modes = ( fast slow )
-set levels = ( low mid high )
-set offsets = ( -1.16 0 1.16 )
+* The output extremes are 1.3 V times the highest gain of the read path (0.93), and the levels within
+* 0.3 V of vmid cross the pair handover, where the margin is lowest.
+set levels = ( low minus_300mv minus_200mv minus_100mv mid plus_100mv plus_200mv plus_300mv high )
+set offsets = ( -1.21 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 1.21 )
 let mode_index = 1
 repeat 2
   set m = "$&mode_index"
   let slow = mode_index - 1
   alterparam slow_level = $&slow
   let level_index = 1
-  repeat 3
+  repeat 9
     set k = "$&level_index"
     alterparam level = $offsets[$k]
     reset

@@ -8,7 +8,7 @@ import numpy as np
 from measure.waves import MeasureError, main_guard, read_table, report, run_dir
 
 MODES = ("fast", "slow")
-LEVELS = ("low", "mid", "high")
+LEVELS = ("low", "minus_300mv", "minus_200mv", "minus_100mv", "mid", "plus_100mv", "plus_200mv", "plus_300mv", "high")
 
 
 def margins(frequency, real, imaginary):

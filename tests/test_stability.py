@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.stability import margins, stability_figures
+from measure.stability import LEVELS, MODES, margins, stability_figures
 from measure.waves import MeasureError
 from tests.synthetic import write_table
 
@@ -47,9 +47,9 @@ def test_no_crossover_fails():
 
 
 def test_minimum_over_cases_in_both_orders(tmp_path):
-    for worst in ("fast_low", "slow_high"):
-        for mode in ("fast", "slow"):
-            for level in ("low", "mid", "high"):
+    for worst in ("fast_plus_100mv", "slow_high"):
+        for mode in MODES:
+            for level in LEVELS:
                 second = 1e8 if f"{mode}_{level}" == worst else 5e8
                 loop = two_pole(FREQUENCY, 1e4, 1e4, second)
                 write_table(tmp_path / f"loop_{mode}_{level}.txt",
@@ -61,4 +61,15 @@ def test_minimum_over_cases_in_both_orders(tmp_path):
 
 def test_missing_case_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
+        stability_figures(tmp_path)
+
+
+def test_one_missing_handover_level_fails(tmp_path):
+    loop = two_pole(FREQUENCY, 1e4, 1e4, 5e8)
+    for mode in MODES:
+        for level in LEVELS:
+            if (mode, level) != ("slow", "plus_200mv"):
+                write_table(tmp_path / f"loop_{mode}_{level}.txt",
+                            {"frequency": FREQUENCY, "loop_re": loop.real, "loop_im": loop.imag})
+    with pytest.raises(MeasureError, match="plus_200mv"):
         stability_figures(tmp_path)

@@ -43,7 +43,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 set currents = ( 10u 5u )
 set modes = ( fast slow )
-set offsets = ( -1.16 0 1.16 )
+set offsets = ( -1.21 0 1.21 )
 set levels = ( low mid high )
 let pm_min = 360
 let scan_min = 360

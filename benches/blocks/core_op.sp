@@ -1,4 +1,4 @@
-driver core operating point, offset, input capacitance and supply current
+driver core operating point, offset, input capacitance, supply current and saturation margins
 .include ../../build/blocks/corner.inc
 .include ../../analog/input_stage.sp
 .include ../../analog/summing_stage.sp
@@ -35,7 +35,7 @@ cpad out 0 0.3p
 set num_threads=1
 set currents = ( 10u 5u 0 )
 set modes = ( fast slow off )
-set offsets = ( -1.16 0 1.16 )
+set offsets = ( -1.21 0 1.21 )
 set levels = ( low mid high )
 let mode_index = 1
 repeat 3
@@ -73,5 +73,46 @@ repeat 3
   end
   let mode_index = mode_index + 1
 end
+
+* SATURATION MARGINS
+* Vds - Vdsat of every device that must stay in saturation, both modes, the output extremes and the
+* pair handover. A pair device, the N tail or the current switch counts only while it carries 2.5 uA
+* or more. The output devices are left out: at the extremes they run into triode by design.
+* The running minimum is kept in shell variables, since each op starts a new plot.
+set scan = ( -1.21 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 1.21 )
+set always = ( xinput.xtail.nsg13_hv_pmos xsumming.xtop_left_1.nsg13_hv_pmos xsumming.xtop_right_1.nsg13_hv_pmos xsumming.xtop_cascode_left.nsg13_hv_pmos xsumming.xtop_cascode_right.nsg13_hv_pmos xsumming.xbottom_left_1.nsg13_hv_nmos xsumming.xbottom_right_1.nsg13_hv_nmos xsumming.xbottom_cascode_left.nsg13_hv_nmos xsumming.xbottom_cascode_right.nsg13_hv_nmos xsumming.xfloat_n.nsg13_hv_nmos xsumming.xfloat_p.nsg13_hv_pmos xoutput.xcontrol_n.nsg13_hv_nmos xoutput.xcontrol_p.nsg13_hv_pmos )
+set conducting = ( xinput.xpair_p_plus_1.nsg13_hv_pmos xinput.xpair_p_minus_1.nsg13_hv_pmos xinput.xpair_n_plus_1.nsg13_hv_nmos xinput.xpair_n_minus_1.nsg13_hv_nmos xinput.xtail_n.nsg13_hv_nmos xinput.xswitch.nsg13_hv_pmos )
+set sat_min = 10
+set sat_device = none
+set sat_case = none
+foreach mode_current 10u 5u
+  alterparam ibias=$mode_current
+  foreach point $scan
+    alterparam level=$point
+    reset
+    op
+    foreach device $always
+      let margin = @n.xcore.{$device}[vsat]
+      if margin < $sat_min
+        set sat_min = "$&margin"
+        set sat_device = $device
+        set sat_case = "bias $mode_current, level $point"
+      end
+    end
+    foreach device $conducting
+      let margin = @n.xcore.{$device}[vsat]
+      let current = @n.xcore.{$device}[ids]
+      if current > 2.5u
+        if margin < $sat_min
+          set sat_min = "$&margin"
+          set sat_device = $device
+          set sat_case = "bias $mode_current, level $point"
+        end
+      end
+    end
+  end
+end
+echo "saturation_margin_min_v = $sat_min"
+echo "saturation_margin_device: $sat_device, $sat_case V from vmid"
 .endc
 .end
