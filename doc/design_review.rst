@@ -199,3 +199,71 @@ Second round
      - The startup bench steps enable in each mode and toggles the mode both ways, each settling 5 us,
        and settle_ns is the longest of the four.
      - enable_settling row.
+
+Review of the landed port
+-------------------------
+
+The port as it landed, every bench at four corners on the schematic, was reviewed for margin against
+the rows it met only just. Each case below was worked with block benches and whole-port runs before
+the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The stability bench read three output levels, but the margin is lowest at the pair handover near
+       vmid + 0.1 V: 55.2 deg at fast in core_loop's fine scan against 56.0 at mid-scale, and 54.7 deg at
+       the ss_bcs crossing, below the 55 deg limit.
+     - serious
+     - The bench reads nine levels in both modes, vmid - 0.3 V to vmid + 0.3 V in 0.1 V steps and the
+       true output extremes vmid +- 1.21 V, and pm_min_deg is the lowest of all. The core reaches 60 deg
+       at every corner (doc/notes/core-margin.md).
+     - phase_margin row; core_loop.sp at the crossings.
+   * - L2
+     - The schematic carried no wire loads inside the core. 30 fF on gate_p, gate_n, each folding node
+       and each mirror gate and 50 fF on out took the margin at fast from 55.2 to 53.6 deg.
+     - serious
+     - The loads are in driver_core.sp and summing_stage.sp until the extracted core replaces them.
+     - Every port bench and block bench of the core.
+   * - L3
+     - The bias generator gave 4.98 uA at slow_cold and 8.06 uA at slow instead of 10 uA, because its
+       enable switch above the diode stack lacked gate drive. Every whole-port figure at those corners
+       was taken with the core at half and 80% of its bias, which is what made the falling change at
+       slow_cold creep.
+     - serious
+     - The switch is removed; the pull-downs turn the generator off (doc/notes/bias-enable-switch.md).
+     - bias_generator block bench at every corner and crossing; slot_fast at slow_cold.
+   * - L4
+     - The bottom mirror sat in triode at slow_cold (Vds 0.31 V against Vdsat 0.33 V in slow mode), and
+       its cascode at slow at the top of the range.
+     - serious
+     - Cascode gates from a replica of the cascode on a triode mirror device, so the folding nodes follow
+       Vdsat; a wider bottom mirror and cascodes. The smallest margin is 80 mV against the 100 mV aim.
+     - core_op.sp prints saturation_margin_min_v and its device at each corner.
+   * - L5
+     - slot_error_fast read 0.4635% at slow_cold at reltol 1e-4 against 0.4642% at the port decks'
+       1e-3, too near its limit for the tolerance to be ignored.
+     - moderate
+     - The figure now lies far from the limit. A slot figure within 0.1% of the 0.3% aim is run again
+       at reltol 1e-4.
+     - slot_fast and slot_slow; the reltol 1e-4 run named in the README.
+   * - L6
+     - The shifters' latch pull-downs (L 0.45 um, 3.6 V on their drains at fast) and the class-AB
+       control pair while disabled (3.47 V) ran above the kit's 3.3 V rating at a length it does not rate.
+     - moderate
+     - Both use the rated lengths, 0.6 um NMOS and 0.5 um PMOS (doc/notes/shifter-rated-length.md).
+     - shifter_select and shifter_track at every corner and crossing.
+   * - L7
+     - At -40 C a DC operating point left the sparse solver with 8 to 15 times the fill-in, so the static
+       benches ran about ten times slower per iteration, and linearity and startup found no operating
+       point at slow_cold. CI took 49 minutes.
+     - moderate
+     - The static benches start from a power-up with uic, every deck prints rusage, and no bench
+       time-out equals CI's own limit (doc/notes/cold-corner-cpu.md).
+     - The README's table of run times, from the sign-off run itself.

@@ -42,83 +42,80 @@ Every gate that swings rail to rail uses L = 0.6 um (NMOS) or 0.5 um (PMOS), the
 
 ## Results
 
-All figures are on the schematic (no block is drawn yet). They come from the sign-off run of commit
-d97da08 in a clean clone (`bash .ci/run` with an empty HOME, 49 minutes of wall time on 8 cores, ending
+All figures are on the schematic with estimated wire loads in the driver core (no block is drawn yet).
+They come from the sign-off run of commit b0fc46d in a clean clone (`bash .ci/run` with an empty HOME,
+exit 0, 59 minutes of wall time on 8 cores while three other ngspice runs shared the machine, ending
 SIGNOFF OPEN with every unmet row on the pending list). The corners are tt (3.3 V, 27 C), slow (ss,
-3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V, -40 C, wcs).
+3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V, -40 C, wcs). The previous
+column is the run of commit d97da08, in which the bias generator gave the core 80% of its bias at slow
+and 50% at slow_cold (doc/notes/bias-enable-switch.md).
 
-| row | limit | tt | slow | fast | slow_cold | status |
-|---|---|---|---|---|---|---|
-| function_fast, wrong slots | 0 | 0 | 0 | 0 | 0 | met |
-| function_slow, wrong slots | 0 | 0 | | | | met (tt only) |
-| supply_fast (mA) | 3.2 | 2.82 | | | | met (tt only) |
-| supply_slow (mA) | 1.8 | 1.54 | | | | met (tt only) |
-| slot_error_fast (% FS) | 0.5 | 0.031 | 0.205 | 0.022 | 0.464 | met on the schematic, pending the extracted core |
-| slot_error_slow (% FS) | 0.5 | 0.083 | 0.007 | 0.154 | 0.036 | met on the schematic, pending the extracted core |
-| linearity (% FS) | 0.5 | 0.109 | 0.146 | 0.129 | 0.077 | met |
-| gain, stretch | 0.8 to 1.0 | 0.921 | 0.925 | 0.915 | 0.928 | reported |
-| offset_sigma (mV), 30 samples | 4 | 3.93 | | | | met (tt only) |
-| phase_margin (deg) | 55 | 58.8 | 61.7 | 55.9 | 63.3 | met |
-| enable_settling (ns) | 1000 | 170.5 | 182.5 | 141.5 | 217.5 | met |
-| noise, stretch (uV) | 300 | 354 | 377 | 333 | 304 | missed, an estimate from .noise |
-| slot_error_fast_stretch (% FS) | 0.1 | 0.031 | 0.205 | 0.022 | 0.464 | missed at slow and slow_cold |
-| model_agreement | 0.2 | | | | | not built |
-| sequencer_bench, sequencer_reset, sequencer_routing, sequencer_slack | | | | | | not built |
+| row | limit | tt | slow | fast | slow_cold | previous, worst | status |
+|---|---|---|---|---|---|---|---|
+| function_fast, wrong slots | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| function_slow, wrong slots | 0 | 0 | | | | 0 | met (tt only) |
+| supply_fast (mA) | 3.2 | 2.90 | | | | 2.82 | met (tt only) |
+| supply_slow (mA) | 1.8 | 1.58 | | | | 1.54 | met (tt only) |
+| slot_error_fast (% FS) | 0.5 | 0.173 | 0.148 | 0.290 | 0.150 | 0.464 | met on the schematic, pending the extracted core |
+| slot_error_slow (% FS) | 0.5 | 0.284 | 0.178 | 0.242 | 0.211 | 0.154 | met on the schematic, pending the extracted core |
+| linearity (% FS) | 0.5 | 0.232 | 0.481 | 0.289 | 0.188 | 0.146 | met |
+| gain, stretch | 0.8 to 1.0 | 0.906 | 0.908 | 0.898 | 0.913 | | reported |
+| offset_sigma (mV), 30 samples | 4 | 3.75 | | | | 3.93 | met (tt only) |
+| phase_margin (deg), nine levels, both modes | 55 | 64.5 | 66.3 | 61.4 | 64.6 | 55.9 (three levels) | met |
+| enable_settling (ns) | 1000 | 186.5 | 210.5 | 161.5 | 222.5 | 217.5 | met |
+| noise, stretch (uV) | 300 | 210 | 231 | 195 | 184 | 377 | met, an estimate from .noise |
+| slot_error_fast_stretch (% FS) | 0.1 | 0.173 | 0.148 | 0.290 | 0.150 | 0.464 | missed |
+| model_agreement | 0.2 | | | | | | not built |
+| sequencer_bench, sequencer_reset, sequencer_routing, sequencer_slack | | | | | | | not built |
 
-Three rows are met with little margin: slot_error_fast at slow_cold (0.464% against 0.5%; the
-whole-port decks run at reltol 1e-3, which moved this figure by 0.002% at tt), offset_sigma (3.93 mV
-against 4) and phase_margin at fast (55.9 deg against 55). The driver core trades them against each
-other at its present mirror current (doc/notes/slot-error-slow-cold.md, doc/notes/core-offset.md), and
-at the ss_bcs crossing its fine scan reads 54.7 deg (doc/crossings.md).
+- The whole-port decks run at reltol 1e-3. slot_slow at fast gave 0.2375% at reltol 1e-4 against
+  0.2421% in this run (`signoff sim` with the deck's reltol line removed, in a copy of the commit).
+- linearity at slow (0.481%) is the row nearest its limit. Its deviation is the lowest level alone;
+  the landed core gives 0.323% there once the bias is right (doc/notes/core-margin.md).
+- The aims before layout missed on the schematic (linearity 0.3%, offset_sigma 3.5 mV, saturation
+  margin 100 mV) stand in signoff/pending as core_margin_aims.
 
 Other figures that the benches print, from the same run (fast mode, worst over the frame):
 
 | figure | tt | slow | fast | slow_cold | plan |
 |---|---|---|---|---|---|
-| slot_fast history_pct (% FS) | 0.053 | 0.039 | 0.088 | 0.044 | below 0.1 |
-| slot_slow history_pct (% FS) | 0.098 | 0.055 | 0.121 | 0.061 | below 0.1 |
-| frame gain | 0.921 | 0.926 | 0.914 | 0.927 | 0.89 or more |
-| select_delay_ns, slot edge to select at its switch | 3.56 | 5.75 | 2.39 | 5.06 | 6.6 or less |
-| reset_width_ns at the switch, least and most | 2.52 / 2.55 | 3.92 / 4.00 | 1.72 / 1.75 | 3.30 / 3.36 | 1.5 or more fast, 3.5 or less slow |
-| window_ns, slot edge to the next reset at its switch | 28.87 | 29.43 | 28.61 | 29.21 | 29.0 or more |
-| loop crossover, fast mode, low and mid level (MHz) | 72 / 94 | 44 / 61 | 94 / 121 | 49 / 64 | 120 or more at slow |
+| slot_fast history_pct (% FS) | 0.126 | 0.076 | 0.185 | 0.065 | below 0.1 |
+| slot_slow history_pct (% FS) | 0.116 | 0.118 | 0.099 | 0.093 | below 0.1 |
+| frame gain | 0.904 | 0.910 | 0.896 | 0.911 | 0.89 or more |
+| select_delay_ns, slot edge to select at its switch | 3.71 | 5.99 | 2.48 | 5.53 | 6.6 or less |
+| reset_width_ns at the switch, least and most | 2.50 / 2.53 | 3.90 / 3.98 | 1.72 / 1.75 | 3.16 / 3.23 | 1.5 or more fast, 3.5 or less slow |
+| window_ns, slot edge to the next reset at its switch | 29.04 | 29.67 | 28.71 | 29.67 | 29.0 or more |
+| loop crossover, fast mode, low and mid level (MHz) | 72 / 95 | 48 / 70 | 96 / 123 | 70 / 95 | 120 or more at slow |
 
-The plan's targets missed here (reset width at slow, ADC window at fast and tt, crossover at slow,
-history at fast in slow mode, the 60 deg margin) bind no row of the specification and are listed for
-the next iterations.
+The history figure doubled with the wider input pairs, whose in+ gate charge it is. The plan's targets
+missed here bind no row of the specification and are listed in signoff/pending as plan_timing.
 
-A random frame at tt, plotted by measure/plot_frame.py from the frame_fast run at tt of the same run:
+A random frame at tt, plotted by measure/plot_frame.py from the frame_fast run at tt of commit d97da08:
 
 ![random frame at tt](doc/frame_fast_tt.png)
 
-Time of each bench run in that sign-off run, in seconds, as each deck's `rusage all` prints it at the
-end of its run log. This ngspice reports elapsed time (its `cputime` keyword prints "Total elapsed
-time"); every run uses one thread, and by the times of the run folders' files signoff held at most
-eight runs at once on the eight cores, so the figures stand for CPU time with little waiting.
+Time of each bench run in the sign-off run of b0fc46d, in seconds, as each deck's `rusage all` prints it
+(elapsed time, one thread a run). Three more whole-port runs and, for the last eight minutes, an
+offset run of five jobs shared the 8 cores, so these figures stand above the CPU time of each run.
 
 | bench | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| frame_fast | 1,181 | 1,164 | 1,233 | 1,234 |
-| frame_slow | 1,440 | | | |
-| slot_fast | 959 | 946 | 983 | 993 |
-| slot_slow | 1,030 | 1,024 | 1,079 | 1,081 |
-| linearity | 363 | 326 | 420 | 370 |
-| offset, each of 30 samples | 63 to 78, 2,070 in all | | | |
-| stability | 3.8 | 3.9 | 4.1 | 13.1 |
-| startup | 98 | 93 | 100 | 105 |
-| noise | 8.5 | 7.4 | 48.9 | 178 |
+| frame_fast | 1,319 | 1,302 | 1,367 | 1,379 |
+| frame_slow | 1,611 | | | |
+| slot_fast | 1,242 | 1,246 | 1,284 | 1,295 |
+| slot_slow | 1,334 | 1,340 | 1,407 | 1,387 |
+| linearity | 500 | 415 | 545 | 487 |
+| offset, each of 30 samples | 85 to 99, 2,715 in all | | | |
+| stability | 14 | 14 | 16 | 34 |
+| startup | 133 | 120 | 138 | 135 |
+| noise | 9.7 | 9.3 | 64 | 155 |
 
 Every transient bench starts from a power-up with `uic` and runs as fast at -40 C as at 27 C
 (doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point, and at -40 C they pay
-for it: noise carried 47,907 fill-in non-zeroes at fast and 87,967 at slow_cold against 6,281 at tt.
-The 59 runs add up to 18,559 s, which on eight cores is at least 39 of the run's 49 minutes; the spec
-check took 2,912 s.
+for it. The stability bench reads nine levels in both modes now, three times the work of before.
 
-The main job, `make frame`, run alone on this machine from a fresh clone with an empty HOME at commit
-d97da08 (the Python packages were already installed by an earlier `.ci/run`), took 1,250 s of wall time
-and 1,252 s of user CPU time by `/usr/bin/time`, of which the frame_fast run at tt was 1,246 s in its
-own `rusage`. That is about 21 minutes on one core; eight runs at once on the eight cores cost each
-run no more time than that (1,181 s in the sign-off run above).
+The main job, `make frame`, took 1,250 s of wall time alone on this machine at commit d97da08; frame_fast
+at tt took 1,319 s in the shared run above.
 
 ## Set-up and use
 
@@ -127,9 +124,20 @@ The project needs the machine's ngspice, Yosys and IHP SG13G2 kit under `$PDK_RO
 Two commands do all the set-up on a fresh machine and run the work:
 
 ```
-bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (about 49 minutes on 8 cores)
+bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (about 59 minutes on 8 cores)
 make frame            # installs the Python packages, builds, then a random frame on transistors at typical (about 21 minutes), PNG in build/
 ```
+
+Runs outside CI, each writing under build/:
+
+| command | what it runs | time on this machine |
+|---|---|---|
+| `make block BENCH=core_loop CORNER=fast` | one block bench of benches/blocks/ at one corner or crossing | seconds to 35 minutes |
+| `make crossings` | every block bench at the five crossings of doc/crossings.md, table in build/crossings/figures.md | about 70 minutes with 4 jobs |
+| `make offset100` | the offset bench on 100 mismatch samples at tt, sigma with its 95% interval | about 40 minutes with 4 jobs |
+| `make mismatch_frame` | a random frame in fast mode on 10 mismatch samples at tt, with their seeds | about 85 minutes with 4 jobs |
+
+`make deps` installs numpy, pytest and matplotlib into the running Python. Where that Python refuses (an externally managed one), it makes a virtual environment in build/venv instead, and the Makefile puts that first on the path for every later target.
 
 `.ci/run` ends with `make test`, which runs pytest on the measurement scripts, then `signoff run` on each configuration in signoff/, then prints signoff/pending. `make build` synthesises the sequencer and writes its SPICE netlist under build/sequencer/.
 

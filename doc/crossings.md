@@ -2,9 +2,9 @@
 
 The corners of the sign-off run are tt, slow, fast and slow_cold. Before those count as closed, each
 block's shortest bench runs once, outside CI, at the crossings that the specification's ranges allow.
-The crossing headers are written by benches/blocks/corner.py and each figure below comes from the
-block bench on the schematic, `make block BENCH=<bench> CORNER=<crossing>` or, where the note under
-the table says so, the same deck through a scratch wrapper.
+The crossing headers are written by benches/blocks/corner.py, and `make crossings` runs every block
+bench at every crossing, each in its own folder with its own header, and collects the figures in
+build/crossings/figures.md (mk/crossings.mk).
 
 | crossing | devices | passives | temperature | vdd | vdd_logic | what it stresses |
 |---|---|---|---|---|---|---|
@@ -14,32 +14,46 @@ the table says so, the same deck through a scratch wrapper.
 | ss_bcs | ss | bcs | 27 C | 3.3 V | 1.2 V | slow devices with small Miller and storage capacitors |
 | ff_wcs | ff | wcs | 27 C | 3.3 V | 1.2 V | fast devices with large capacitors |
 
-| figure | bench | limit | sf_cold | fs_hot | ff_hot | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|---|
-| phase margin, worst over levels and modes (deg) | core_loop | 55 limit, 60 target | 59.9 | 56.4 | 56.0 | 55.3 | 61.5 |
-| 0.5% settling up, fast mode (ns) | core_step | 17.5 | 9.5 | 10.7 | 10.4 | 8.9 | 10.6 |
-| 0.5% settling down, fast mode (ns) | core_step | 17.5 | 10.8 | 12.4 | 11.7 | 10.7 | 12.4 |
-| 0.5% settling up, slow mode (ns) | core_step | 35 | 12.9 | 17.8 | 16.8 | 13.8 | 15.9 |
-| 0.5% settling down, slow mode (ns) | core_step | 35 | 16.0 | 19.4 | 18.5 | 16.0 | 18.4 |
-| select shifter delay (ns) | shifter_select | 2.0 | 0.95 | 1.03 | 1.01 | 0.97 | 0.72 |
-| select shifter skew (ns) | shifter_select | 0.5 | 0.14 | 0.26 | 0.23 | 0.20 | 0.16 |
-| shifter static current (uA) | shifter_select | 1 (aim) | 0.59 | 0.22 | 0.24 | 0.35 | 0.40 |
-| track shifter delay (ns) | shifter_track | 2.0 | 1.24 | 1.52 | 1.46 | 1.36 | 1.04 |
-| track shifter skew (ns) | shifter_track | 0.5 | 0.11 | 0.20 | 0.18 | 0.16 | 0.13 |
-| write injection, level-dependent part (mV) | storage_cell | 2.6 | 0.19 | 0.05 | 0.02 | 0.12 | 0.11 |
+## Results
 
-The core rows are from the driver core after the slot-error fix (slot-error-slow-cold.md), run on
-commit e5ed233 with the same decks and headers through a scratch wrapper, not `make block`. The
-shifter and storage rows are from the earlier runs, since those blocks did not change. Every figure of the table meets its limit, but the phase margin only just: 55.3 deg at ss_bcs
-(slow devices with the small capacitors of the bcs corner) over the three levels, and the core_loop
-fine scan of vmid - 0.3 V to vmid + 0.3 V finds 54.7 deg there, below the 55 deg limit. Before the
-fix the same crossing gave 58.5 deg. Raising the class-AB replicas from 1/125 to 1/140 gave 56.4 deg
-in the scan at ss_bcs and 58.2 deg at the fast corner in a scratch run, but drew 0.34 mA more at tt in the
-step bench at -FS, which would leave the supply row about 3% of margin, and was not taken.
+From `make crossings CROSSINGS_JOBS=1` on commit b0fc46d, with every block bench but storage_array and
+sequencer_timing (50 runs, all ok). The sequencer_timing rows are from the same target at sf_cold and
+ss_bcs on the working tree before that commit, whose sequencer and its netlist are the same.
+
+| figure | bench | limit or aim | sf_cold | fs_hot | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| phase margin, lowest of three levels and both modes (deg) | core_loop | 55 limit, 60 aim | 67.4 | 65.4 | 65.5 | 63.3 | 69.3 |
+| phase margin, lowest of the handover scan (deg) | core_loop | 55 limit, 60 aim | 65.0 | 63.7 | 64.2 | 61.0 | 67.3 |
+| 0.5% settling up / down, fast mode (ns) | core_step | 17.5 | 10.4 / 11.9 | 14.2 / 13.8 | 13.6 / 13.1 | 11.1 / 11.4 | 12.7 / 13.3 |
+| 0.5% settling up / down, slow mode (ns) | core_step | 35 | 16.7 / 17.3 | 23.2 / 21.8 | 21.8 / 21.0 | 18.5 / 18.7 | 20.0 / 20.9 |
+| smallest saturation margin (mV) | core_op | 100 aim | 92 | 5 | -8 | 130 | 112 |
+| bias lines, fast / slow mode (uA) | bias_generator | 10 / 5 | 10.02 / 5.01 | 10.01 / 5.01 | 10.01 / 5.01 | 10.01 / 5.01 | 10.02 / 5.01 |
+| bias settling after enable (ns) | bias_generator | 1000 | 94 | 104 | 103 | 95 | 93 |
+| generator supply while disabled (nA) | bias_generator | 1000 | 0.003 | 0.22 | 0.39 | 0.0001 | 0.02 |
+| select shifter delay / skew (ns) | shifter_select | 2.0 / 0.5 | 1.55 / 0.14 | 1.12 / 0.26 | 1.12 / 0.23 | 1.07 / 0.20 | 0.79 / 0.16 |
+| shifter static current (uA) | shifter_select | 1 (aim) | 0.59 | 0.22 | 0.24 | 0.35 | 0.40 |
+| track shifter delay / skew (ns) | shifter_track | 2.0 / 0.5 | 1.34 / 0.11 | 1.62 / 0.20 | 1.54 / 0.18 | 1.43 / 0.16 | 1.11 / 0.13 |
+| select output without vdd_logic (V) | shifter_power | 0 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| write injection, level-dependent part (mV) | storage_cell | 2.6 | 0.20 | 0.05 | 0.02 | 0.12 | 0.11 |
+| read switch resistance at mid-scale (Ohm) | storage_ron | 1000 (plan) | 520 | 1248 | 1071 | 928 | 670 |
+| held-sample drift over 1 us, low level (mV) | storage_leak | | 0.001 | 0.066 | 0.099 | 0.000 | 0.008 |
+| select rise delay from the slot edge (ns) | sequencer_timing | 4.6 | 3.29 | | | 3.32 | |
+| bus reset width (ns) | sequencer_timing | 1.5 to 3.5 | 2.50 | | | 2.56 | |
+| gap, bus reset off to select on (ns) | sequencer_timing | 0.3 | 0.61 | | | 0.58 | |
+
+- The phase margin reaches its 60 deg aim at every crossing, lowest at ss_bcs (slow devices with the
+  bcs Miller capacitors) at vmid + 0.2 V.
+- The saturation margin misses its 100 mV aim at the two hot crossings at 3.0 V: the bottom cascodes
+  are at the edge of saturation (5 and -8 mV) in fast mode at the top of the range, where gate_n idles
+  lowest (doc/notes/core-margin.md).
+- The read switch resistance at mid-scale exceeds the plan's 1 kOhm at fs_hot and ff_hot. That budget
+  binds no row, and the slot figures include it.
+- The bias generator, which had no block bench, now meets its currents at every crossing; at the
+  corners it had given half its current at slow_cold (doc/notes/bias-enable-switch.md).
 
 ## Not run yet
 
-- The sequencer's timing bench and the bias generator at the crossings.
-- The power-up with vdd before vdd_logic at the crossings. At tt it is the shifter_power block bench:
-  out stays at 0 V and out_b at vdd with vdd_logic absent.
-- The held-sample leak at ff_hot is in storage-design.md (storage_leak, 0.11 mV over 1 us).
+- sequencer_timing at fs_hot, ff_hot and ff_wcs (about 2,000 s of CPU each) and storage_array at the
+  five crossings.
+- The power-up with vdd before vdd_logic is shifter_power above: every output stays at 0 V while
+  vdd_logic is absent.

@@ -32,7 +32,8 @@ the four corners) and a core-alone offset estimate (the follower at tt with mos_
 | and mirrors at 310 uA instead of 465 uA | -1.5 deg | | -18 | 3.15 | 2.42 |
 | and pairs twice as wide, in- switches twice as wide, Miller 0.9 pF | 57.5 | 15.8 | -9 | 2.59 | 2.37 |
 | and top mirror 73.5/0.6 um, bottom mirror 64/1.2 um | 60.5 / 59.8 | 16.4 | 2 | 3.03 | 2.37 |
-| kept: and output replicas 1/139, class-AB pair at rated lengths | 60.3 / 59.7 | 16.4 | 80 | 3.04 | 2.66 |
+| and output replicas 1/139, class-AB pair at rated lengths | 60.3 / 59.7 | 16.4 | 80 | 3.04 | 2.66 |
+| kept: and Miller capacitors 0.93 pF | 61.5 / 60.9 | 17.1 | 80 | 3.04 | 2.66 |
 
 - The margin is set at the pair handover, where both pairs conduct and the crossover peaks, and it
   falls by about 1 deg for every 2 MHz of crossover there. Only the Miller capacitors, the quiescent
@@ -62,4 +63,47 @@ other: the bottom cascodes at slow in fast mode at the top of the range, where g
 bottom mirror at slow_cold in slow mode at the bottom of the range. A wider bottom mirror (80 or 90 um)
 with the stack retuned gave 83 to 88 mV and cost 0.6 to 1.2 deg, a wider cascode (320 um) 88 mV, and
 more quiescent current did not help the left cascode, whose drain is the mirror gate. The kept
-version has 80 mV.
+version has 80 mV, with the bottom cascodes in five 50 um fingers: in ten or forty fingers, whose width
+is nearer the replica's, the margin was 71 and 66 mV.
+
+## In the port
+
+Whole-port runs of the kept core, with the bias generator fixed, each with `signoff sim` at one corner:
+
+| bench | corner | figure | landed core | kept core |
+|---|---|---|---|---|
+| slot_fast | slow | error_pct | 0.205 | 0.101 |
+| slot_fast | slow_cold | error_pct | 0.464 | 0.122 |
+| slot_slow | fast | error_pct | 0.154 | 0.236 |
+| slot_slow | slow_cold | error_pct | 0.036 | 0.211 |
+| frame_fast | tt | supply_ma | 2.82 | 2.90 |
+| offset | tt | offset_sigma (mV) | 3.93 | 3.75 |
+| stability | fast | pm_min_deg | 55.9 | 60.27 |
+| linearity | slow | deviation_pct | 0.146 | 0.481 |
+
+These runs were made while the Miller capacitors (0.9 or 0.93 pF) and the shifters were still being
+settled, so each differs from the kept version in one of them. The sign-off run named in the README has
+the kept version's figures.
+
+## Linearity at the bottom of the range
+
+The linearity row moved toward its limit, from 0.146% to 0.481% at slow. The deviation comes from the
+lowest level alone: the output at 0.2 V stored lies 11 mV above the line through the other levels
+(slope 0.78 between the first two levels against 0.91 elsewhere), and the endpoint line then tilts by
+that much. Four runs of the linearity bench at slow separate the causes:
+
+| core | bias generator | deviation (%) |
+|---|---|---|
+| landed | landed, 8.06 uA at slow | 0.146 |
+| landed | fixed, 10 uA | 0.323 |
+| kept | landed | 0.235 |
+| kept | fixed | 0.481 |
+| kept, pairs half as wide | fixed | 0.632 |
+| kept, pairs three quarters as wide | fixed | 0.543 |
+| kept, output replicas back at 1/125 | fixed | 0.475 |
+
+The landed figure owed half of its margin to the bias fault. At the lowest level the output sits 0.32 V
+above ground with 0.59 mA of load, where the output NMOS is in triode and the loop gain rests on the
+first stage, whose output resistance the shorter mirrors lowered. A wider output NMOS (135 um) raised
+the DC loop gain there by 4 dB in core_loop.sp but took 4 deg from the margin at fast. The 0.3% aim for
+linearity is not met, and the next step is a first stage with more gain at the extremes.
