@@ -6,8 +6,8 @@ xout_p out gate_p vdd vdd sg13_hv_pmos w=150u l=0.5u ng=25
 xout_n out gate_n vss vss sg13_hv_nmos w=90u l=0.6u ng=9
 
 * CLASS-AB CONTROL
-* carries the right branch's current: the mirror's 310 uA less half the tail, about 140 uA at mid-scale
-* (tt); rated lengths, since either drain reaches the far rail while the bias is off
+* carries the right branch's current, 300 uA at mid-scale (tt); rated lengths, since either drain
+* reaches the far rail while the bias is off
 xcontrol_n gate_p class_ab_n gate_n vss sg13_hv_nmos w=23.3u l=0.6u ng=2
 xcontrol_p gate_n class_ab_p gate_p vdd sg13_hv_pmos w=43.75u l=0.5u ng=4
 

@@ -1,7 +1,7 @@
 .subckt summing_stage fold_n_left fold_n_right fold_p_left fold_p_right gate_p gate_n ib_float ib_cascode vdd vss
 
 * TOP MIRROR
-* 310 uA at mid-scale (tt). Short, for a gate pole far above the crossover in the N pair's path;
+* 350 uA at mid-scale (tt, core_op.sp). Short, for a gate pole far above the crossover in the N pair's path;
 * seven units a side, since the kit draws the L offset once per instance.
 xtop_left_1 fold_n_left gate_top vdd vdd sg13_hv_pmos w=10.5u l=0.6u ng=1
 xtop_left_2 fold_n_left gate_top vdd vdd sg13_hv_pmos w=10.5u l=0.6u ng=1
@@ -22,7 +22,7 @@ xtop_cascode_left gate_top cascode_p fold_n_left vdd sg13_hv_pmos w=100u l=0.4u 
 xtop_cascode_right gate_p cascode_p fold_n_right vdd sg13_hv_pmos w=100u l=0.4u ng=10 $ matched to xtop_cascode_left
 
 * BOTTOM MIRROR
-* 310 uA at mid-scale (tt); L 1.2 um and five units a side, between the offset and the pole in the
+* 405 uA at mid-scale (tt); L 1.2 um and five units a side, between the offset and the pole in the
 * P pair's path; 64 um for a Vdsat that leaves the cascodes their headroom at 125 C
 xbottom_left_1 fold_p_left gate_bottom vss vss sg13_hv_nmos w=12.8u l=1.2u ng=1
 xbottom_left_2 fold_p_left gate_bottom vss vss sg13_hv_nmos w=12.8u l=1.2u ng=1

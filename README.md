@@ -68,8 +68,14 @@ and 50% at slow_cold (doc/notes/bias-enable-switch.md).
 | model_agreement | 0.2 | | | | | | not built |
 | sequencer_bench, sequencer_reset, sequencer_routing, sequencer_slack | | | | | | | not built |
 
-- The whole-port decks run at reltol 1e-3. slot_slow at fast gave 0.2375% at reltol 1e-4 against
-  0.2421% in this run (`signoff sim` with the deck's reltol line removed, in a copy of the commit).
+- The whole-port decks run at reltol 1e-3. The slot figures within 0.1% of the 0.3% aim ran again at
+  reltol 1e-4 (`signoff sim` with the deck's reltol line removed, in a copy of the commit): slot_fast at
+  fast 0.287% against 0.290%, slot_slow at tt 0.286% against 0.284%, slot_slow at fast 0.238% against
+  0.242%. slot_slow at slow_cold (0.211%) was not run again.
+- `make offset100 MISMATCH_JOBS=5` on commit b0fc46d, samples with ngspice seeds 1 to 100 (1 to 30 are
+  the draw of the offset_sigma row): sigma 3.02 mV, 95% interval 2.65 to 3.50 mV, mean -1.25 mV. The
+  30-sample row's 3.75 mV lies above that interval's middle; the 3.5 mV aim is the row's, so it stays
+  missed. The run took 27 minutes of wall time, its first 8 beside the end of the sign-off run.
 - linearity at slow (0.481%) is the row nearest its limit. Its deviation is the lowest level alone;
   the landed core gives 0.323% there once the bias is right (doc/notes/core-margin.md).
 - The aims before layout missed on the schematic (linearity 0.3%, offset_sigma 3.5 mV, saturation

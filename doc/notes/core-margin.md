@@ -29,7 +29,7 @@ the four corners) and a core-alone offset estimate (the follower at tt with mos_
 | Miller capacitors 0.9 pF | 63.6 | 19.9 / 19.0 | | | |
 | output replicas 1/125 to 1/139 (Iq up 11%) | 55.7 | | | | 2.93 |
 | tracking cascode bias, bottom mirror 87.5/2 um, bottom cascodes 150 um | -2.4 deg | | -7 | 3.52 | |
-| and mirrors at 310 uA instead of 465 uA | -1.5 deg | | -18 | 3.15 | 2.42 |
+| and mirror replicas at 1/26 instead of 1/39 (two thirds of the current) | -1.5 deg | | -18 | 3.15 | 2.42 |
 | and pairs twice as wide, in- switches twice as wide, Miller 0.9 pF | 57.5 | 15.8 | -9 | 2.59 | 2.37 |
 | and top mirror 73.5/0.6 um, bottom mirror 64/1.2 um | 60.5 / 59.8 | 16.4 | 2 | 3.03 | 2.37 |
 | and output replicas 1/139, class-AB pair at rated lengths | 60.3 / 59.7 | 16.4 | 80 | 3.04 | 2.66 |
@@ -46,8 +46,8 @@ the four corners) and a core-alone offset estimate (the follower at tt with mos_
   devices (seven, five and four), as the layout will have them, which averages that draw, and the
   pairs are twice as wide, which lowers every mirror's share.
 - The wider pairs load in- twice as much, so the in- switches doubled to keep their pole.
-- Halving the mirror current to 310 uA saved 0.22 mA, which the quiescent current takes back for
-  margin. Before, the mirrors ran at 465 uA to feed the Miller current of the falling change at
+- Cutting the mirror current to two thirds (350 uA top and 405 uA bottom at mid-scale, tt) saved 0.22 mA, which the quiescent current takes back for
+  margin. Before, the mirrors ran at 1.5 times that to feed the Miller current of the falling change at
   slow_cold. That change was slow because the core ran at half bias there (bias-enable-switch.md).
 
 ## Cascode bias
