@@ -20,8 +20,8 @@ xpair_p_minus_3 fold_p_left inn tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
 xpair_p_minus_4 fold_p_left inn tail_p tail_p sg13_hv_pmos w=13u l=0.62u ng=1
 
 * CURRENT SWITCH
-* 2.4 times the W/L of the first pair's devices, so the full tail passes with tail_p low enough to
-* keep xtail in saturation at the top of the range (ss, 3.0 V).
+* 1.2 times the W/L of one pair side, so the full tail passes with tail_p low enough to keep xtail
+* in saturation at the top of the range (ss, 3.0 V).
 xswitch switch_out reference tail_p tail_p sg13_hv_pmos w=40u l=0.4u ng=8
 * 1:1 into the N tail, Vdsat about 0.25 V
 xswitch_diode switch_out switch_out vss vss sg13_hv_nmos w=40u l=1u ng=4

@@ -34,8 +34,8 @@ xbottom_right_2 fold_p_right gate_bottom vss vss sg13_hv_nmos w=12.8u l=1.2u ng=
 xbottom_right_3 fold_p_right gate_bottom vss vss sg13_hv_nmos w=12.8u l=1.2u ng=1
 xbottom_right_4 fold_p_right gate_bottom vss vss sg13_hv_nmos w=12.8u l=1.2u ng=1
 xbottom_right_5 fold_p_right gate_bottom vss vss sg13_hv_nmos w=12.8u l=1.2u ng=1
-* Vdsat near 0.2 V at 125 C, so the right one stays in saturation while gate_n idles low at the top
-* of the range
+* Vdsat near 0.2 V at 125 C, for headroom under gate_n, which idles low at the top of the range; in
+* five 50 um fingers, which left 79 mV of margin at the corners against 66 to 71 mV in 10 or 40
 xbottom_cascode_left gate_bottom cascode_n fold_p_left vss sg13_hv_nmos w=250u l=0.45u ng=5
 xbottom_cascode_right gate_n cascode_n fold_p_right vss sg13_hv_nmos w=250u l=0.45u ng=5 $ matched to xbottom_cascode_left
 
@@ -62,7 +62,8 @@ xsink_float float_p stack_n vss vss sg13_hv_nmos w=3.692u l=1.2u ng=1 $ 1.5 time
 * diode let the bottom mirror fall into triode at -40 C in slow mode.
 xdiode_cascode ib_cascode ib_cascode vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1
 xsource_cascode cascode_n ib_cascode vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1 $ matched to xdiode_cascode
-* cascode replica at 1/40, mirror device sized for 0.1 V or more of margin on both sides of the fold
+* cascode replica at 1/40; the mirror device splits the headroom between the bottom mirror and its
+* cascodes, 79 mV or more each at the four corners (core_op.sp)
 xbias_cascode_n cascode_n cascode_n bias_n_mid vss sg13_hv_nmos w=6.25u l=0.45u ng=1
 xbias_mirror_n bias_n_mid cascode_n vss vss sg13_hv_nmos w=0.37u l=1.2u ng=1
 * the same stack sinks the 10 uA of the PMOS stack
