@@ -2,9 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 PACKAGES := numpy pytest matplotlib
 
-# Where the running Python refuses packages (an externally managed one), deps makes a virtual
-# environment here. It goes first on the path, so the benches' python3 finds the same packages.
+# Every recipe runs the Python of a virtual environment made from $(PYTHON), which also sees that
+# Python's own packages, so a system Python that refuses packages serves as well as any other. It goes
+# first on the path, so the benches' python3 is the same one. It is made again when PYTHON changes.
 VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python3
+VENV_STAMP := $(VENV)/made-from
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -19,25 +22,32 @@ include mk/crossings.mk
 
 # BUILD
 build: sequencer
-	$(PYTHON) benches/stimulus.py --check
+	$(VENV_PYTHON) benches/stimulus.py --check
 
-stimulus:
-	$(PYTHON) benches/stimulus.py
+stimulus: deps
+	$(VENV_PYTHON) benches/stimulus.py
 
 # PYTHON PACKAGES
-deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES) || \
-	  { $(PYTHON) -m venv $(VENV) && $(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PACKAGES); }
+deps: $(VENV_STAMP)
+
+ifneq ($(shell cat $(VENV_STAMP) 2>/dev/null),$(PYTHON) $(PACKAGES))
+.PHONY: $(VENV_STAMP)
+endif
+$(VENV_STAMP):
+	rm -rf $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	echo "$(PYTHON) $(PACKAGES)" > $@
 
 # MAIN JOB
 # A random frame written and read on transistors at the typical corner.
 frame: deps build
 	$(SIGNOFF) sim signoff/arkod.toml frame_fast --corner tt
-	$(PYTHON) -m measure.plot_frame build/signoff/arkod.sim.frame_fast/spec/frame_fast/tt build/frame_fast_tt.png
+	$(VENV_PYTHON) -m measure.plot_frame build/signoff/arkod.sim.frame_fast/spec/frame_fast/tt build/frame_fast_tt.png
 
 # TESTS
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: deps
+	$(VENV_PYTHON) -m pytest -q tests
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -50,7 +60,7 @@ test: pytest signoff
 BENCH ?= shifter_select
 CORNER ?= tt
 block: sequencer
-	$(PYTHON) benches/blocks/corner.py $(CORNER)
+	$(VENV_PYTHON) benches/blocks/corner.py $(CORNER)
 	cd build/blocks && SPICE_USERINIT_DIR=$$PWD ngspice -b ../../benches/blocks/$(BENCH).sp > $(BENCH).$(CORNER).log 2>&1; \
 	status=$$?; grep -E "^[A-Za-z_0-9]+ *= " $(BENCH).$(CORNER).log; exit $$status
 

@@ -54,8 +54,10 @@ xreference_cap reference vss cap_cmim w=20u l=20u
 * loop gain and the offset do not see them.
 * rising steps; three times the first size, with the larger Miller capacitors
 xboost_n boost_n inp inn vss sg13_hv_nmos w=36u l=0.6u ng=6
-* falling steps, smaller because the top mirror must follow the Miller current
-xboost_p boost_p inp inn inn sg13_hv_pmos w=24u l=0.5u ng=3
+* Falling steps. The n-well is on vdd: tied to in-, it was forward-biased at the bottom of the range,
+* where boost_p sits above in-, and the booster conducted with source and drain swapped, 20 uA out of
+* fold_p_right at fast_hot. Twice the earlier width wins back most of the slew that the body effect takes.
+xboost_p boost_p inp inn vdd sg13_hv_pmos w=48u l=0.5u ng=6
 * Opened by the class-AB bias detector, so out sees no path through the boosters without bias.
 * wide, fold_n_right falls during the boost
 xenable_n boost_n bias_off fold_n_right vdd sg13_hv_pmos w=30u l=0.5u ng=4

@@ -18,7 +18,8 @@ cready ready 0 10f
 * holds the bias off and the operating point of the disabled core does not converge. The big
 * capacitors start at mid-supply so that the board's 100 nF needs no 50 us to charge.
 .ic v(vmid_board)={vdd/2} v(vmid)={vdd/2} v(xdut.xport.vref)={vdd/2} v(xdut.xport.bus)={vdd/2} v(out)={vdd/2}
-.tran 0.05n {frame_end} 0 0.5n uic
+.tran 0.05n {frame_end} 0 10n uic
+.include fixture/time_step.inc
 
 * TOLERANCE
 * The whole port with its sequencer runs at reltol 1e-3, which cuts its CPU time 2.5 to 3 times.

@@ -161,7 +161,32 @@ def slot(mode):
     lines.append(f".param frame_end={clock.time:.1f}n")
     lines.append("* held cells " + " ".join(map(str, held)))
     lines += port_sources(clock, start_at, mode, offsets)
+    lines.append(pwl("vpace_window", "pace_window", pace_window(clock.rising)))
     return lines
+
+
+# TIME STEP WINDOWS
+# High from just before each slot edge until the slot has settled, low in the holds, for the
+# step pacer of benches/fixture/time_step.inc.
+PACE_BEFORE_NS = 2.0
+PACE_AFTER_NS = 60.0
+
+
+def pace_window(edges):
+    """Unit level of the step pacer: 1 within each edge's window, windows that touch merged."""
+    windows = []
+    for edge in sorted(edges):
+        start, stop = max(edge - PACE_BEFORE_NS, 0.0), edge + PACE_AFTER_NS
+        if windows and start <= windows[-1][1] + 2 * EDGE_NS:
+            windows[-1][1] = max(windows[-1][1], stop)
+        else:
+            windows.append([start, stop])
+    if not windows:
+        raise ValueError("no slot edge to pace")
+    events = [(time, level) for start, stop in windows for time, level in ((start, 1.0), (stop, 0.0))]
+    if windows[0][0] == 0.0:
+        return levels(events[1:], initial=1.0)
+    return levels(events)
 
 
 # STATIC BENCHES

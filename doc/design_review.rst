@@ -267,3 +267,33 @@ the fix.
      - The static benches start from a power-up with uic, every deck prints rusage, and no bench
        time-out equals CI's own limit (doc/notes/cold-corner-cpu.md).
      - The README's table of run times, from the sign-off run itself.
+
+Review of the port on the schematic
+-----------------------------------
+
+The port's own benches were run at points of the specification's range that the four sign-off corners
+of the time did not hold, on commit 6fb01f6, one corner a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - Linearity at 125 C and 3.0 V: 0.858% with ff devices and wcs passives, 0.797% ff typical, 0.730%
+       ff bcs, 0.717% sf, 0.598% tt and 0.487% fs, against 0.481% at the slow corner and the 0.5% limit.
+       The lowest level lay 11 to 18 mV above the line through the rest. The cold and 3.6 V points
+       passed.
+     - serious
+     - The falling-step booster conducted with its source and drain swapped at the bottom of the range,
+       where its far terminal sits on fold_p_right above in-, helped by its n-well on in-, which was
+       forward-biased. 19.9 uA left the right folding node, a follower offset of 24.5 mV. The well is on
+       vdd now and the booster twice as wide. The lock gained the corner fast_hot (ff, 3.0 V, 125 C,
+       wcs), where every row runs (doc/notes/linearity-fast-hot.md).
+     - linearity row at all five corners; core_op.sp prints boost_current_max_ua at each corner and
+       crossing; the port's linearity bench runs in `make crossings` at the five crossings and at sf,
+       125 C, 3.0 V.

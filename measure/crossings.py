@@ -8,6 +8,8 @@ project's. The run then checks that every analysis ran at the header's temperatu
 """
 
 import argparse
+import csv
+import importlib.util
 import math
 import os
 import re
@@ -167,6 +169,80 @@ def table(root, crossings, benches):
     return "\n".join(lines) + "\n", failed
 
 
+# THE PORT'S BENCHES AT THE CROSSINGS
+# signoff runs the port's own benches at the corners of their limits file alone, so these runs take a
+# scratch configuration in the build folder: signoff/arkod.toml with a copy of its limits file to which
+# the crossings are added as corners. Nothing in it gates CI.
+
+def corner_table():
+    """The corners and crossings of benches/blocks/corner.py."""
+    path = ROOT / "benches" / "blocks" / "corner.py"
+    spec = importlib.util.spec_from_file_location("corner", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.CORNERS
+
+
+def crossing_corner(name, corners):
+    """One [[corner]] of a limits file for a crossing of corner.py; typical passives leave res and cap unset."""
+    if name not in corners:
+        raise MeasureError(f"{name}: no such crossing")
+    mos, passive, hbt, _, temperature, vdd, logic = corners[name]
+    lines = ["[[corner]]", f'name = "{name}"', f'process = "{mos}"', f"vdd = {vdd}", f"temp = {temperature}"]
+    if passive != "typ":
+        lines += [f'res = "{passive}"', f'cap = "{passive}"']
+    if hbt != "typ":
+        lines.append(f'hbt = "{hbt}"')
+    lines.append(f"params = {{ vdd_logic = {logic} }}")
+    return "\n".join(lines) + "\n"
+
+
+def port_config(config, crossings, out, corners=None):
+    """Writes out/NAME.limits.toml and out/NAME.toml, the configuration with the crossings as corners."""
+    config = Path(config)
+    if not config.is_file():
+        raise MeasureError(f"{config}: no such file")
+    text = config.read_text()
+    found = re.findall(r'(?m)^include = "([^"]+)"$', text)
+    if len(found) != 1:
+        raise MeasureError(f"{config}: {len(found)} include lines, not one")
+    limits = ROOT / found[0]
+    if not limits.is_file():
+        raise MeasureError(f"{limits}: no such file")
+    corners = corner_table() if corners is None else corners
+    taken = set(re.findall(r'(?m)^name = "([^"]+)"$', limits.read_text()))
+    added = [crossing_corner(name, corners) for name in crossings if name not in taken]
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    own_limits = out / limits.name
+    own_limits.write_text(limits.read_text().rstrip("\n") + "\n\n# CROSSINGS, outside CI\n\n" + "\n".join(added))
+    own = out / config.name
+    own.write_text(text.replace(f'include = "{found[0]}"', f'include = "{os.path.relpath(own_limits, ROOT)}"'))
+    return own
+
+
+def port_rows(values, crossings):
+    """Markdown rows of a signoff values.csv: a row for each specification row, a cell for each crossing."""
+    values = Path(values)
+    rows = {}
+    if values.is_file():
+        reader = csv.DictReader(values.read_text().splitlines())
+        if not {"row", "where", "value"} <= set(reader.fieldnames or []):
+            raise MeasureError(f"{values}: no row, where and value columns")
+        for record in reader:
+            rows.setdefault(record["row"], {})[record["where"]] = record["value"]
+    lines, failed = [], []
+    for crossing in crossings:
+        if not any(crossing in cells for cells in rows.values()):
+            failed.append(f"port at {crossing}: no figure in {values}")
+    for row, cells in rows.items():
+        lines.append(f"| {row} | " + " | ".join(shown([cells[crossing]]) if crossing in cells else FAILED
+                                                for crossing in crossings) + " |")
+    if not rows:
+        lines.append("| every row | " + " | ".join(FAILED for _ in crossings) + " |")
+    return lines, failed
+
+
 # COMMAND LINE
 
 def main():
@@ -176,19 +252,36 @@ def main():
     one = commands.add_parser("run", help="run one bench at one crossing")
     one.add_argument("crossing")
     one.add_argument("bench")
+    scratch = commands.add_parser("port-config", help="write the port's configuration with the crossings as corners")
+    scratch.add_argument("--config", default="signoff/arkod.toml")
+    scratch.add_argument("--crossings", required=True, help="names with spaces between them")
+    scratch.add_argument("--out", required=True, help="folder of the scratch configuration")
     every = commands.add_parser("table", help="collect the figures of every run")
     every.add_argument("--crossings", required=True, help="names with spaces between them")
     every.add_argument("--benches", required=True, help="names with spaces between them")
+    every.add_argument("--port-values", help="values.csv of the port's benches at the crossings")
+    every.add_argument("--port-crossings", default="", help="names with spaces between them")
     every.add_argument("--out", required=True)
     args = parser.parse_args()
     if args.command == "run":
         faults = run_one(args.crossing, args.bench, args.root)
         print(f"{args.bench} at {args.crossing}: " + ("; ".join(faults) if faults else "ok"))
         sys.exit(1 if faults else 0)
+    if args.command == "port-config":
+        print(port_config(args.config, args.crossings.split(), args.out))
+        return
     text, failed = table(args.root, args.crossings.split(), args.benches.split())
+    runs = len(args.crossings.split()) * len(args.benches.split())
+    if args.port_values:
+        port = args.port_crossings.split()
+        lines, port_failed = port_rows(args.port_values, port)
+        text += "\n| port row | " + " | ".join(port) + " |\n|---|" + "---|" * len(port) + "\n"
+        text += "\n".join(lines) + "\n"
+        failed += port_failed
+        runs += len(port)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
-    print(f"{args.out}: {len(args.crossings.split()) * len(args.benches.split()) - len(failed)} runs ok, {len(failed)} failed")
+    print(f"{args.out}: {runs - len(failed)} runs ok, {len(failed)} failed")
     for line in failed:
         print(f"{FAILED}: {line}")
     if failed:

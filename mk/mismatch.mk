@@ -21,12 +21,12 @@ FRAME_SAMPLES ?= 10
 .PHONY: offset100 mismatch_frame
 
 # The offset bench runs 63 to 90 s a sample on one core: 100 samples took 50 minutes with 3 jobs at once.
-offset100:
+offset100: deps
 	mkdir -p $(MISMATCH_BUILD)
 	$(SIGNOFF) sim signoff/arkod.toml offset --corner tt --samples $(OFFSET_SAMPLES) --seed $(MISMATCH_SEED) \
 		-j $(MISMATCH_JOBS) --out $(MISMATCH_BUILD)/offset100; \
 	status=$$?; \
-	$(PYTHON) -m measure.mismatch offset $(MISMATCH_BUILD)/offset100 --samples $(OFFSET_SAMPLES) \
+	$(VENV_PYTHON) -m measure.mismatch offset $(MISMATCH_BUILD)/offset100 --samples $(OFFSET_SAMPLES) \
 		--out $(MISMATCH_BUILD)/offset100.txt || status=1; \
 	exit $$status
 
@@ -38,6 +38,6 @@ mismatch_frame: build
 	$(SIGNOFF) sim signoff/arkod.toml frame_fast --corner tt --samples $(FRAME_SAMPLES) --seed $(MISMATCH_SEED) \
 		-j $(MISMATCH_JOBS) --out $(MISMATCH_BUILD)/frame_fast; \
 	status=$$?; \
-	$(PYTHON) -m measure.mismatch frame $(MISMATCH_BUILD)/frame_fast --samples $(FRAME_SAMPLES) \
+	$(VENV_PYTHON) -m measure.mismatch frame $(MISMATCH_BUILD)/frame_fast --samples $(FRAME_SAMPLES) \
 		--out $(MISMATCH_BUILD)/frame_fast.txt || status=1; \
 	exit $$status

@@ -11,5 +11,5 @@ $(SEQUENCER_BUILD)/sequencer_mapped.v $(SEQUENCER_BUILD)/sequencer.json &: rtl/s
 	mkdir -p $(SEQUENCER_BUILD)
 	SEQUENCER_BUILD=$(SEQUENCER_BUILD) TMPDIR=/tmp yosys -q -l $(SEQUENCER_BUILD)/yosys.log -c synth/sequencer.tcl
 
-$(SEQUENCER_BUILD)/sequencer.spice: $(SEQUENCER_BUILD)/sequencer.json synth/json2spice.py
-	python3 synth/json2spice.py $< sequencer $(SEQUENCER_CELLS) "$(SEQUENCER_PORTS)" $@
+$(SEQUENCER_BUILD)/sequencer.spice: $(SEQUENCER_BUILD)/sequencer.json synth/json2spice.py | deps
+	$(VENV_PYTHON) synth/json2spice.py $< sequencer $(SEQUENCER_CELLS) "$(SEQUENCER_PORTS)" $@

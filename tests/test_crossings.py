@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.crossings import FAILED, figures_of, header_temperature, log_faults, read_result, run_one, table
+from measure.crossings import (FAILED, crossing_corner, figures_of, header_temperature, log_faults, port_config,
+                               port_rows, read_result, run_one, table)
 from measure.waves import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -163,3 +164,51 @@ def test_a_figure_printed_twice_keeps_both_values_in_order(tmp_path):
     text, _ = table(tmp_path, ["fs_hot"], ["core_step"])
     assert "| core_step | out_hold_v | 1.65; 1.65 |" in text
     assert "| core_step | step_ns | 9.5; 12.25 |" in text
+
+
+# THE PORT'S BENCHES
+
+def test_a_crossing_becomes_a_corner_with_its_passives():
+    corners = corner_module().CORNERS
+    hot = crossing_corner("sf_hot", corners)
+    assert 'process = "sf"' in hot and "vdd = 3.0" in hot and "temp = 125" in hot
+    assert "res =" not in hot and "vdd_logic = 1.08" in hot
+    large = crossing_corner("ff_wcs", corners)
+    assert 'res = "wcs"' in large and 'cap = "wcs"' in large and "hbt =" not in large
+    with pytest.raises(MeasureError):
+        crossing_corner("nowhere", corners)
+
+
+def test_the_scratch_configuration_adds_only_new_corners(tmp_path):
+    out = tmp_path / "port"
+    config = port_config(ROOT / "signoff" / "arkod.toml", ["tt", "sf_hot"], out)
+    limits = (out / "arkod.limits.toml").read_text()
+    assert limits.count('name = "tt"') == 1 and limits.count('name = "sf_hot"') == 1
+    assert limits.startswith((ROOT / "signoff" / "arkod.limits.toml").read_text().rstrip("\n"))
+    assert f'include = "{os.path.relpath(out / "arkod.limits.toml", ROOT)}"' in config.read_text()
+
+
+def test_a_configuration_without_its_include_fails(tmp_path):
+    config = tmp_path / "arkod.toml"
+    config.write_text('[spice]\noptions = "reltol=1e-4"\n')
+    with pytest.raises(MeasureError):
+        port_config(config, ["sf_hot"], tmp_path / "port")
+
+
+def test_port_rows_mark_a_missing_crossing(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nlinearity,sf_hot,0.25,%,schematic\n"
+                      "linearity,fs_hot,0.17,%,schematic\ngain,sf_hot,0.905,,schematic\n")
+    lines, failed = port_rows(values, ["fs_hot", "sf_hot", "ff_hot"])
+    assert lines[0] == f"| linearity | 0.17 | 0.25 | {FAILED} |"
+    assert lines[1] == f"| gain | {FAILED} | 0.905 | {FAILED} |"
+    assert failed == [f"port at ff_hot: no figure in {values}"]
+
+
+def test_port_rows_of_a_missing_or_garbled_file(tmp_path):
+    lines, failed = port_rows(tmp_path / "absent.csv", ["sf_hot"])
+    assert lines == [f"| every row | {FAILED} |"] and len(failed) == 1
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("linearity 0.25\n")
+    with pytest.raises(MeasureError):
+        port_rows(garbled, ["sf_hot"])

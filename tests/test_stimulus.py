@@ -70,3 +70,30 @@ def test_startup_judges_enable_rises_in_both_modes_and_both_mode_changes():
     assert "* step enable to 1 at 13100 ns in mode 1" in steps
     assert "* step slow to 1 at 7100 ns in mode 0" in steps
     assert "* step slow to 0 at 18100 ns in mode 1" in steps
+
+
+def test_pace_window_merges_close_edges_and_drops_in_a_hold():
+    points = stimulus.pace_window([30.0, 10.0, 200.0])
+    assert points == [(0.0, 0.0), (8.0, 0.0), (8.2, 1.0), (90.0, 1.0), (90.2, 0.0),
+                      (198.0, 0.0), (198.2, 1.0), (260.0, 1.0), (260.2, 0.0)]
+
+
+def test_pace_window_starts_high_at_an_early_edge():
+    points = stimulus.pace_window([1.0])
+    assert points[0] == (0.0, 1.0)
+    assert points[-1] == (61.2, 0.0)
+
+
+def test_pace_window_needs_an_edge():
+    with pytest.raises(ValueError):
+        stimulus.pace_window([])
+
+
+def test_slot_holds_run_unpaced():
+    for mode in (0, 1):
+        source = next(line for line in stimulus.slot(mode) if line.startswith("vpace_window"))
+        words = source.split("pwl(")[1].rstrip(")").replace("+", " ").split()
+        points = [(float(words[i].rstrip("n")), float(words[i + 1])) for i in range(0, len(words), 2)]
+        low = [(a[0], b[0]) for a, b in zip(points, points[1:]) if a[1] == 0.0 and b[1] == 0.0]
+        assert len(low) == 4
+        assert all(stop - start > stimulus.HOLD_NS - 2 * stimulus.PACE_AFTER_NS for start, stop in low)

@@ -85,6 +85,8 @@ set conducting = ( xinput.xpair_p_plus_1.nsg13_hv_pmos xinput.xpair_p_minus_1.ns
 set sat_min = 10
 set sat_device = none
 set sat_case = none
+set boost_max = 0
+set boost_case = none
 foreach mode_current 10u 5u
   alterparam ibias=$mode_current
   foreach point $scan
@@ -110,9 +112,22 @@ foreach mode_current 10u 5u
         end
       end
     end
+
+    * SLEW BOOSTERS
+    * Both must be off while in+ and in- agree. A booster whose far terminal passes in- conducts with
+    * its source and drain swapped, and its current unbalances the folding nodes.
+    foreach device xinput.xboost_n.nsg13_hv_nmos xinput.xboost_p.nsg13_hv_pmos
+      let current = 1e6*abs(@n.xcore.{$device}[ids])
+      if current > $boost_max
+        set boost_max = "$&current"
+        set boost_case = "$device, bias $mode_current, level $point"
+      end
+    end
   end
 end
 echo "saturation_margin_min_v = $sat_min"
 echo "saturation_margin_device: $sat_device, $sat_case V from vmid"
+echo "boost_current_max_ua = $boost_max"
+echo "boost_current_case: $boost_case V from vmid"
 .endc
 .end

@@ -12,12 +12,14 @@ CORNERS = {
     "slow": ("ss", "wcs", "wcs", "ss", 125, 3.0, 1.08),
     "fast": ("ff", "bcs", "bcs", "ff", -40, 3.6, 1.32),
     "slow_cold": ("ss", "wcs", "wcs", "ss", -40, 3.0, 1.08),
+    "fast_hot": ("ff", "wcs", "wcs", "ff", 125, 3.0, 1.08),
     # crossings run outside CI
     "sf_cold": ("sf", "typ", "typ", "tt", -40, 3.6, 1.08),
     "fs_hot": ("fs", "typ", "typ", "tt", 125, 3.0, 1.32),
     "ff_hot": ("ff", "typ", "typ", "ff", 125, 3.0, 1.08),
     "ss_bcs": ("ss", "bcs", "typ", "ss", 27, 3.3, 1.2),
     "ff_wcs": ("ff", "wcs", "typ", "ff", 27, 3.3, 1.2),
+    "sf_hot": ("sf", "typ", "typ", "tt", 125, 3.0, 1.08),
 }
 
 

@@ -107,3 +107,7 @@ above ground with 0.59 mA of load, where the output NMOS is in triode and the lo
 first stage, whose output resistance the shorter mirrors lowered. A wider output NMOS (135 um) raised
 the DC loop gain there by 4 dB in core_loop.sp but took 4 deg from the margin at fast. The 0.3% aim for
 linearity is not met, and the next step is a first stage with more gain at the extremes.
+
+The bend had another cause, found later at fast_hot: the falling-step booster conducted with its
+source and drain swapped at the lowest level, 5.1 mV of follower offset at slow. With its n-well on
+vdd the kept core gives 0.175% at slow (linearity-fast-hot.md).
