@@ -293,7 +293,9 @@ of the time did not hold, on commit 6fb01f6, one corner a run.
        where its far terminal sits on fold_p_right above in-, helped by its n-well on in-, which was
        forward-biased. 19.9 uA left the right folding node, a follower offset of 24.5 mV. The well is on
        vdd now and the booster twice as wide. The lock gained the corner fast_hot (ff, 3.0 V, 125 C,
-       wcs), where every row runs (doc/notes/linearity-fast-hot.md).
+       wcs), where every row runs (doc/notes/linearity-fast-hot.md). In the sign-off run of commit
+       32d8f5c linearity is 0.181% at fast_hot and 0.305% at worst (fast), and 0.264% at worst at the
+       crossings and sf, 125 C, 3.0 V.
      - linearity row at all five corners; core_op.sp prints boost_current_max_ua at each corner and
        crossing; the port's linearity bench runs in `make crossings` at the five crossings and at sf,
        125 C, 3.0 V.

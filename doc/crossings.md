@@ -13,19 +13,29 @@ build/crossings/figures.md (mk/crossings.mk).
 | ff_hot | ff | typical | 125 C | 3.0 V | 1.08 V | leakage and the drift of a held sample |
 | ss_bcs | ss | bcs | 27 C | 3.3 V | 1.2 V | slow devices with small Miller and storage capacitors |
 | ff_wcs | ff | wcs | 27 C | 3.3 V | 1.2 V | fast devices with large capacitors |
+| sf_hot | sf | typical | 125 C | 3.0 V | 1.08 V | the port's linearity with fast PMOS at the hot, low-supply end (port bench only) |
+
+The fifth sign-off corner, fast_hot (ff, wcs, 125 C, 3.0 V), is not a crossing: every row runs there.
 
 ## Results
 
-From `make crossings CROSSINGS_JOBS=1` on commit b0fc46d, with every block bench but storage_array and
-sequencer_timing (50 runs, all ok). The sequencer_timing rows are from the same target at sf_cold and
-ss_bcs on the working tree before that commit, whose sequencer and its netlist are the same.
+The rows of core_loop, core_op and core_step and the port's linearity are from `make crossings
+CROSSING_BENCHES="core_loop core_op core_step" CROSSINGS_JOBS=3` on commit 32d8f5c (15 block runs and 6
+port runs, all ok), whose falling-step booster has its n-well on vdd (doc/notes/linearity-fast-hot.md).
+The other rows are from `make crossings CROSSINGS_JOBS=1` on commit b0fc46d, with every block bench but
+storage_array and sequencer_timing (50 runs, all ok); those blocks are the same in both commits, since
+only the core's input stage changed between them. The sequencer_timing rows are from the same target
+at sf_cold and ss_bcs on the working tree before b0fc46d, whose sequencer and its netlist are the same.
 
 | figure | bench | limit or aim | sf_cold | fs_hot | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
-| phase margin, lowest of three levels and both modes (deg) | core_loop | 55 limit, 60 aim | 67.4 | 65.4 | 65.5 | 63.3 | 69.3 |
-| phase margin, lowest of the handover scan (deg) | core_loop | 55 limit, 60 aim | 65.0 | 63.7 | 64.2 | 61.0 | 67.3 |
-| 0.5% settling up / down, fast mode (ns) | core_step | 17.5 | 10.4 / 11.9 | 14.2 / 13.8 | 13.6 / 13.1 | 11.1 / 11.4 | 12.7 / 13.3 |
-| 0.5% settling up / down, slow mode (ns) | core_step | 35 | 16.7 / 17.3 | 23.2 / 21.8 | 21.8 / 21.0 | 18.5 / 18.7 | 20.0 / 20.9 |
+| phase margin, lowest of three levels and both modes (deg) | core_loop | 55 limit, 60 aim | 67.3 | 65.3 | 65.4 | 63.2 | 69.2 |
+| phase margin, lowest of the handover scan (deg) | core_loop | 55 limit, 60 aim | 64.9 | 63.6 | 64.1 | 60.8 | 67.2 |
+| DC loop gain at the lowest level, fast mode (dB) | core_loop | | 77.8 | 58.3 | 56.4 | 72.6 | 73.1 |
+| 0.5% settling up / down, fast mode (ns) | core_step | 17.5 | 10.4 / 11.8 | 14.2 / 14.4 | 13.6 / 13.9 | 11.1 / 11.5 | 12.7 / 13.5 |
+| 0.5% settling up / down, slow mode (ns) | core_step | 35 | 16.7 / 17.4 | 23.2 / 22.2 | 21.8 / 21.2 | 18.5 / 18.7 | 20.0 / 21.4 |
+| follower offset at the lowest level, fast mode (mV) | core_op | | 0.06 | 0.19 | 0.22 | 0.08 | 0.05 |
+| largest booster current at a static point (nA) | core_op | off at balance | 0.0000 | 0.03 | 0.14 | 0.0000 | 0.0000 |
 | smallest saturation margin (mV) | core_op | 100 aim | 92 | 5 | -8 | 130 | 112 |
 | bias lines, fast / slow mode (uA) | bias_generator | 10 / 5 | 10.02 / 5.01 | 10.01 / 5.01 | 10.01 / 5.01 | 10.01 / 5.01 | 10.02 / 5.01 |
 | bias settling after enable (ns) | bias_generator | 1000 | 94 | 104 | 103 | 95 | 93 |
@@ -40,6 +50,18 @@ ss_bcs on the working tree before that commit, whose sequencer and its netlist a
 | select rise delay from the slot edge (ns) | sequencer_timing | 4.6 | 3.29 | | | 3.32 | |
 | bus reset width (ns) | sequencer_timing | 1.5 to 3.5 | 2.50 | | | 2.56 | |
 | gap, bus reset off to select on (ns) | sequencer_timing | 0.3 | 0.61 | | | 0.58 | |
+
+The port's linearity bench, through `signoff sim` on a scratch configuration whose corners are the
+crossings (measure/crossings.py port-config), in the same run of commit 32d8f5c (each run 392 to 514 s
+by its deck's `rusage`):
+
+| row | limit | sf_cold | fs_hot | ff_hot | ss_bcs | ff_wcs | sf_hot |
+|---|---|---|---|---|---|---|---|
+| linearity (% FS) | 0.5 | 0.264 | 0.194 | 0.198 | 0.260 | 0.236 | 0.182 |
+| gain | 0.8 to 1.0 | 0.901 | 0.897 | 0.896 | 0.890 | 0.907 | 0.897 |
+
+On commit 6fb01f6, before the booster's well moved, the same bench gave 0.717% at sf_hot and 0.797% at
+ff, typical, 125 C, 3.0 V (doc/notes/linearity-fast-hot.md).
 
 - The phase margin reaches its 60 deg aim at every crossing, lowest at ss_bcs (slow devices with the
   bcs Miller capacitors) at vmid + 0.2 V.

@@ -33,3 +33,44 @@ With the final core, frame_fast at tt took 1,246 s alone (`make frame` at commit
 user CPU time by `/usr/bin/time`) and 1,181 s in the sign-off run of the same commit with eight runs at
 once, so on this machine eight runs did not slow each other; the 366 s above were measured on an earlier
 core and deck and do not describe the present ones.
+
+## Holds paced by a window, not by the step limit
+
+### Symptom
+
+In the sign-off run of commit b0fc46d the frame and slot benches took about 80% of the CPU, and each
+slot run took 1,242 to 1,407 s. With a fifth corner and the extracted core to come, the run would no
+longer fit in the 90 minutes that CI has for it.
+
+### Cause
+
+slot_fast simulates 4.78 us with a 0.5 ns step limit, so it takes at least 9,565 time points, and the
+four 1 us holds between the full-scale changes take at least 8,000 of them, although nothing switches
+in a hold: the clock stops and the output sits on its held level. slot_slow is the same at 5.1 us.
+
+### Fix
+
+The deck's step limit is 10 ns now, and benches/fixture/time_step.inc holds a 200 MHz sine on a 1 pF
+capacitor of its own, gated by pace_window. The stimulus generator (benches/stimulus.py, pace_window)
+writes that window high from 2 ns before each slot edge until 60 ns after it, and low in the holds.
+While it is high the sine's truncation error keeps the step near 0.4 ns, as the step limit did; in the
+holds the step grows up to 10 ns. The sine reaches no node of the port, so the port, the 1 us references,
+the full-scale changes and the sequencer's transistors are the same as before.
+
+Both benches at tt on commit 32d8f5c, through `signoff sim signoff/arkod.toml slot_fast slot_slow
+--corner tt -j 2`, paced, and in a copy of the same commit with the 0.5 ns step limit, no time_step.inc
+and no pace_window source (each deck's `rusage all`, one thread a run, two runs of each kind at once):
+
+| figure | slot_fast, 0.5 ns limit | slot_fast, paced | slot_slow, 0.5 ns limit | slot_slow, paced |
+|---|---|---|---|---|
+| error_pct (% FS) | 0.173824 | 0.173996 | 0.276734 | 0.276925 |
+| history_pct (% FS) | 0.126799 | 0.126785 | 0.115405 | 0.115482 |
+| error_up_pct (% FS) | -0.006043 | -0.006327 | -0.096089 | -0.096004 |
+| gain | 0.899638 | 0.899639 | 0.902117 | 0.902117 |
+| accepted time points | 12,895 | 5,560 | 13,781 | 6,465 |
+| iterations | 41,321 | 27,509 | 44,310 | 30,978 |
+| elapsed time (s) | 952 | 618 | 1,003 | 693 |
+
+error_pct moved by 0.0002% of full scale in each mode and history_pct by 0.0001% or less, against the
+0.01% that the change may move them. Each run took about a third less time. The frame benches have no
+holds and keep the 0.5 ns limit.

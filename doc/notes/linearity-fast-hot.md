@@ -66,6 +66,13 @@ fast mode at the slow corner.
 - A well on the pairs' common source (tail_p) was not tried. During a falling change in- stays high
   while tail_p follows in+ down, so the source-well junction would conduct.
 
-The sign-off run named in the README has the kept core's figures at every corner. The saturation
+## Result
+
+The sign-off run of commit 32d8f5c (README) gave linearity 0.248% at tt, 0.175% at slow, 0.305% at
+fast, 0.205% at slow_cold and 0.181% at fast_hot, against 0.5% and the 0.4% aim for the worst, with the
+phase margin 61.3 deg or more at every corner and supply_fast 2.90 mA at tt. At fast the figure rose
+from 0.289% (b0fc46d) to 0.305%; there the deviation is a bow over the whole range, not the bend at the
+bottom. The port's linearity bench in `make crossings` on the same commit gave 0.182% to 0.264% at the
+five crossings and at sf, 125 C, 3.0 V (doc/crossings.md). The saturation
 margin at fast_hot is still -8 mV in the bottom cascodes at the top of the range in fast mode, the
 case that the ff_hot crossing showed before (core-margin.md). The 100 mV aim stays on the pending list.
