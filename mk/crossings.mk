@@ -20,7 +20,9 @@ CROSSINGS_BUILD := build/crossings
 comma := ,
 # The longest benches start first, each at every crossing: sequencer_timing took 2,020 to 2,060 s of CPU a
 # run and storage_array 210 s (ss_bcs) to 930 s (sf_cold), against 31 s or less for each of the others.
-# With the five sequencer runs the longest part, the whole takes about 70 minutes with 3 or 4 jobs at once.
+# With the five sequencer runs the longest part, the block benches take about 70 minutes with 3 or 4 jobs
+# at once. The port's linearity runs after them, 392 to 514 s each (commit 32d8f5c), about 15 minutes
+# more with 4 jobs.
 CROSSINGS_FIRST := sequencer_timing storage_array
 CROSSING_ORDER = $(filter $(CROSSINGS_FIRST),$(CROSSING_BENCHES)) $(filter-out $(CROSSINGS_FIRST),$(CROSSING_BENCHES))
 

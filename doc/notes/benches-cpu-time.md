@@ -53,8 +53,12 @@ in a hold: the clock stops and the output sits on its held level. slot_slow is t
 The deck's step limit is 10 ns now, and benches/fixture/time_step.inc holds a 200 MHz sine on a 1 pF
 capacitor of its own, gated by pace_window. The stimulus generator (benches/stimulus.py, pace_window)
 writes that window high from 2 ns before each slot edge until 60 ns after it, and low in the holds.
-While it is high the sine's truncation error keeps the step near 0.4 ns, as the step limit did; in the
-holds the step grows up to 10 ns. The sine reaches no node of the port, so the port, the 1 us references,
+While it is high the sine's truncation error holds the step short; in the holds the step grows up to
+10 ns. A deck of the sine alone (time_step.inc with a window high for 100 ns, low for 1 us and high
+again, reltol 1e-3, 10 ns limit, run once in ngspice and not committed) took steps of 0.68 ns on
+average and 0.97 ns at most in the window and 10 ns in the hold, so on its own the pacer allows steps
+longer than the earlier 0.5 ns limit; in the port the switching edges shorten them further. What
+matters is the figures, and the comparison below shows them. The sine reaches no node of the port, so the port, the 1 us references,
 the full-scale changes and the sequencer's transistors are the same as before.
 
 Both benches at tt on commit 32d8f5c, through `signoff sim signoff/arkod.toml slot_fast slot_slow
