@@ -19,9 +19,10 @@ all: build
 include mk/sequencer.mk
 include mk/mismatch.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 # BUILD
-build: sequencer
+build: sequencer layout
 	$(VENV_PYTHON) benches/stimulus.py --check
 
 stimulus: deps
@@ -49,9 +50,17 @@ frame: deps build
 pytest: deps
 	$(VENV_PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each with its own log, which is printed whole when all are done.
 signoff: build
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.signoff.log 2>&1; echo $$? > build/logs/$$name.signoff.rc ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.signoff.log; \
+	  [ "$$(cat build/logs/$$name.signoff.rc)" = 0 ] || status=1; \
+	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
 

@@ -12,13 +12,4 @@ xfeedback_p out hold inn vdd sg13_hv_pmos w=80u l=0.5u ng=8
 xhold_n vmid hold inn vss sg13_hv_nmos w=32u l=0.6u ng=4
 xhold_p vmid hold_b inn vdd sg13_hv_pmos w=80u l=0.5u ng=8
 
-* WIRE LOADS
-* estimates until the drawn core is extracted, the mirror gates' in summing_stage
-cwire_gate_p gate_p vss 30f
-cwire_gate_n gate_n vss 30f
-cwire_fold_n_left fold_n_left vss 30f
-cwire_fold_n_right fold_n_right vss 30f
-cwire_fold_p_left fold_p_left vss 30f
-cwire_fold_p_right fold_p_right vss 30f
-cwire_out out vss 50f
 .ends driver_core

@@ -42,9 +42,10 @@ xpair_n_minus_4 fold_n_left inn tail_n vss sg13_hv_nmos w=9.2u l=1.52u ng=1
 * The header shares the pin diode's gate, so the divider draws nothing while the bias is off.
 * 16x the diode, about 1 kOhm in triode
 xheader divider_top ib vdd vdd sg13_hv_pmos w=60u l=0.5u ng=6
-* 115 and 125 kOhm, the reference at 0.52 of the header output, 12 uA at 3.0 V
-xdivider_top divider_top reference vss rppd w=0.5u l=22u b=9
-xdivider_bottom reference vss vss rppd w=0.5u l=24u b=9
+* 113 and 123 kOhm, the reference at 0.52 of the header output, 12 uA at 3.0 V; drawn as ten straight
+* segments of 22 and 24 um in series, which the kit's LVS reads at their drawn length
+xdivider_top divider_top reference vss rppd w=0.5u l=220u
+xdivider_bottom reference vss vss rppd w=0.5u l=240u
 * 0.6 pF against kickback from the switch
 xreference_cap reference vss cap_cmim w=20u l=20u
 

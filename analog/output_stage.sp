@@ -30,18 +30,17 @@ xsink class_ab_p stack_n vss vss sg13_hv_nmos w=1.0u l=0.6u ng=1
 * 4x the pin diode, so bias_on stays within 0.2 V of vdd against the load in slow mode
 * bias_on and bias_off also open the slew boosters in the input stage.
 xdetect bias_on ib vdd vdd sg13_hv_pmos w=30u l=1u ng=4
-* defines bias_on without bias, about 360 kOhm
-xdetect_load bias_on vss vss rppd w=0.5u l=69u b=9
+* defines bias_on without bias, about 355 kOhm; drawn as thirty straight 23 um segments in series
+xdetect_load bias_on vss vss rppd w=0.5u l=690u
 xinvert_n bias_off bias_on vss vss sg13_hv_nmos w=1u l=0.6u    $ drives two small gates
 xinvert_p bias_off bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u    $ twice xinvert_n, balanced edges
 xpull_off_p gate_p bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u  $ pull-off, small at the rated length
 xpull_off_n gate_n bias_off vss vss sg13_hv_nmos w=1u l=0.6u  $ pull-off, small at the rated length
 
 * MILLER COMPENSATION
-* 0.93 pF each into the cascode sources
-xmiller_n out comp_n cap_cmim w=20u l=31u
-xmiller_p out comp_p cap_cmim w=20u l=31u                    $ matched to xmiller_n
-* bottom-plate estimate, 10% of each capacitor, plates on out
-cplate_n out vss 93f
-cplate_p out vss 93f
+* 0.93 pF each into the cascode sources, 24.9 um square (the generator's sides reach 30 um). The top
+* plate, the first terminal, is on the cascode source and the bottom plate on out, so that the bottom
+* plate's capacitance to the substrate loads the output and not the folding nodes.
+xmiller_n comp_n out cap_cmim w=24.9u l=24.9u
+xmiller_p comp_p out cap_cmim w=24.9u l=24.9u                $ matched to xmiller_n
 .ends output_stage

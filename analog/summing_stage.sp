@@ -72,8 +72,4 @@ xsink_mirror sink_mid cascode_n vss vss sg13_hv_nmos w=0.37u l=1.2u ng=1 $ match
 xbias_cascode_p cascode_p cascode_p bias_p_mid vdd sg13_hv_pmos w=2.5u l=0.4u ng=1
 xbias_mirror_p bias_p_mid cascode_p vdd vdd sg13_hv_pmos w=0.42u l=0.6u ng=1
 
-* WIRE LOADS
-* estimates until the drawn core is extracted; each gate line runs across its interdigitated mirror
-cwire_gate_top gate_top vss 30f
-cwire_gate_bottom gate_bottom vss 30f
 .ends summing_stage
