@@ -1,0 +1,73 @@
+# The driver core's layout
+
+layout/driver_core.tcl draws the core in Magic from the kit's generators (sg13_hv_nmos, sg13_hv_pmos,
+rppd, cap_cmim) and writes build/layout/driver_core.gds (`make layout`, 3 s). signoff/driver_core.toml
+runs the kit's KLayout DRC, Magic's extraction with netgen's match, and core_loop on the extracted
+netlist; signoff/arkod.toml simulates that netlist in every port bench.
+
+## Plan
+
+Eight rows, each over a channel of Metal3 tracks, one track a net (plot: doc/driver_core_layout.png).
+Each device has lanes beside it: the gate and bulk leave on the left, drain and source on the right,
+each dropping on Metal4 to its track. A net found in more than one channel climbs a Metal5 riser at
+the left edge. Metal2 carries each device's drain and source straps across its fingers.
+
+| row | content | matching |
+|---|---|---|
+| 0 | input stage NMOS | N pair ABBA ABBA, dummies on vss at both ends; tail mirror beside it |
+| 1 | input stage PMOS | P pair ABBA ABBA, dummies on its well at both ends |
+| 2 | summing stage NMOS | bottom mirror L R L R, its replicas next; cascodes L R L R with their replica stacks; floating NMOS with its replica |
+| 3 | summing stage PMOS | top mirror L R L R with its replica; cascodes LRRL LRRL with their bias stack; floating PMOS with its replica |
+| 4 | output stage NMOS | class-AB control with its replica stack, the output replica beside the output device |
+| 5 | output stage PMOS | the same |
+| 6 | rppd | ten, ten and thirty straight segments in series |
+| 7 | cap_cmim | the two Miller capacitors side by side, bottom plates on out |
+
+Rows 0 and 1 with their channels sit inside a substrate ring of their own, tied to vss.
+
+## Failures met while drawing, with cause and fix
+
+1. **M2.b in the generator's own device.** With the generator's gate vias (viagate 100), a lone
+   sg13_hv_nmos with nf 2 had six Metal2 spaces under 0.21 um between its gate pads and its drain and
+   source strips. Fix: no generator vias at all; the script places its own Via1 on the strips at the
+   heights of its two straps, and shortens the contacts (diffcov) so that the gate bar has room for a
+   pad clear of the strips.
+2. **No room for a via in a narrow device.** Below 1.9 um a finger's strip is 0.23 um tall between
+   the gate bars and the ring. Fix: narrow devices have no ring of their own; their strips are widened
+   outwards for a via and for Metal1's 0.09 um2, and the gate pad goes under the bar.
+3. **LU.a: an untied n-well.** The two narrow PMOS (xbias_mirror_p, xstack_p_out) then had wells of
+   their own with no tie, 20 um or more from any. Fix: each n-well is painted across to the well of
+   the vdd device before it, whose ring ties it.
+4. **Fingers 0.5 um narrow.** LVS read xtail as W = 238 um against 255. The script divided the total
+   width by the finger count in Tcl's integer arithmetic (255/34 = 7). Fix: a double division; LVS
+   now matches every device.
+5. **A bent resistor is no device.** A snake of ten rppd segments from the generator extracted as no
+   rppd at all. Fix: straight segments in one ring, joined by Metal2; the schematic gives the drawn
+   length (divider 220 and 240 um, detector load 690 um, in place of 22, 24 and 69 um with nine
+   bends: the divider's ratio moves from 0.521 to 0.522).
+6. **No EXTBlock.** Magic writes rppd without layer 111/0, and the kit's LVS then finds no resistor.
+   layout/extblock.py adds it over each body after Magic has written the GDS.
+7. **Ports on the generator's labels.** A label on a subcell's metal is no port of the top cell. The
+   top cell labels each port on its own track.
+8. **cap_cmim sides.** The generator draws sides up to 30 um, so each Miller capacitor is 24.9 um
+   square (620 um2, as the 20 by 31 um of the schematic before).
+
+## Extracted capacitance
+
+Magic's wiring capacitance, summed over each net from the extracted netlist of the run of
+`signoff sim signoff/arkod.toml slot_fast --corner tt` on this layout (2,491 fF in all):
+
+| net | fF | its wiring in the layout |
+|---|---|---|
+| gate_bottom (summing) | 208 | the bottom mirror's gate line along ten units and ten cascodes in row 2 |
+| fold_p_right | 202 | the Miller capacitor's top-plate tab and pad, the drops and a riser from row 7 to rows 0 and 2 |
+| inn | 189 | eight pair units, two boosters and four switches over rows 0, 1, 4 and 5 |
+| gate_top (summing) | 182 | the top mirror's gate line along fourteen units in row 3 |
+| fold_n_right | 179 | as fold_p_right, rows 7, 0, 1 and 3 |
+| cascode_n | 170 | the bottom cascodes' gate line |
+| gate_n, gate_p | 135, 122 | the output devices' gates, rows 2 to 5 |
+| inp | 116 | sixteen pair units and two boosters in rows 0 and 1 |
+| out | 109 | the output devices, the switches and both Miller capacitors' bottom plates |
+
+The schematic's estimates were 30 fF on each of these nets, 50 fF on out and 93 fF of bottom plate on
+out for each Miller capacitor.
