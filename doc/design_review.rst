@@ -229,8 +229,10 @@ the fix.
      - The schematic carried no wire loads inside the core. 30 fF on gate_p, gate_n, each folding node
        and each mirror gate and 50 fF on out took the margin at fast from 55.2 to 53.6 deg.
      - serious
-     - The loads are in driver_core.sp and summing_stage.sp until the extracted core replaces them.
-     - Every port bench and block bench of the core.
+     - The loads were in driver_core.sp and summing_stage.sp until the extracted core replaced them in
+       every port bench (doc/notes/driver-core-layout.md). The block benches of benches/blocks/ still
+       run the schematic, now without them.
+     - Every port bench, on the extracted core; core_phase_margin in signoff/driver_core.toml.
    * - L3
      - The bias generator gave 4.98 uA at slow_cold and 8.06 uA at slow instead of 10 uA, because its
        enable switch above the diode stack lacked gate drive. Every whole-port figure at those corners

@@ -460,17 +460,4 @@ if {[catch {exec $::env(PYTHON_EXE) layout/extblock.py $out_dir/driver_core.gds 
     file delete $out_dir/driver_core.gds
 }
 
-# EXTRACTION FOR THE BENCHES
-# Magic extracts the flattened core here, where it knows each rppd from its own layers, with every
-# wiring capacitance; layout/reduce.py then joins each transistor's fingers (make layout).
-flatten driver_core_flat
-load driver_core_flat
-select top cell
-extract path $out_dir
-extract do local
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -o $out_dir/driver_core_fingers.spice
 quit -noprompt

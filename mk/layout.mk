@@ -5,23 +5,14 @@ LAYOUT_BUILD := build/layout
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-# The benches simulate build/layout/driver_core.spice: Magic's extraction of the drawn core with each
-# transistor's fingers joined into one instance of ng fingers (layout/reduce.py), so that the port's
-# benches evaluate about 60 transistors in the core rather than 420 fingers.
-DRIVER_CORE_PORTS := inp out vmid hold hold_b ib1 ib2 ib3 ib4 vdd vss
-
 .PHONY: layout layout-png
-layout: $(LAYOUT_BUILD)/driver_core.gds $(LAYOUT_BUILD)/driver_core.spice
+layout: $(LAYOUT_BUILD)/driver_core.gds
 
-$(LAYOUT_BUILD)/driver_core.gds $(LAYOUT_BUILD)/driver_core_fingers.spice &: layout/driver_core.tcl layout/extblock.py
+$(LAYOUT_BUILD)/driver_core.gds: layout/driver_core.tcl layout/extblock.py
 	mkdir -p $(LAYOUT_BUILD)
 	PYTHON_EXE=$(KLAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/driver_core.tcl \
 		< /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -n 20 $(LAYOUT_BUILD)/magic.log; exit 1; }
-	test -s $(LAYOUT_BUILD)/driver_core.gds || { echo "layout: Magic wrote no driver_core.gds" >&2; exit 1; }
-	test -s $(LAYOUT_BUILD)/driver_core_fingers.spice || { echo "layout: Magic extracted nothing" >&2; exit 1; }
-
-$(LAYOUT_BUILD)/driver_core.spice: $(LAYOUT_BUILD)/driver_core_fingers.spice layout/reduce.py
-	python3 layout/reduce.py $< $@ driver_core "$(DRIVER_CORE_PORTS)"
+	test -s $@ || { echo "layout: Magic wrote no $@" >&2; exit 1; }
 
 # The plot of the layout in doc/, made again only by hand after the layout changes.
 layout-png: $(LAYOUT_BUILD)/driver_core.gds

@@ -3,7 +3,7 @@
 layout/driver_core.tcl draws the core in Magic from the kit's generators (sg13_hv_nmos, sg13_hv_pmos,
 rppd, cap_cmim) and writes build/layout/driver_core.gds (`make layout`, 3 s). signoff/driver_core.toml
 runs the kit's KLayout DRC, Magic's extraction with netgen's match, and core_loop on the extracted
-netlist; signoff/arkod.toml simulates that netlist in every port bench.
+netlist; signoff/arkod.toml simulates signoff's extraction in every port bench.
 
 ## Plan
 
@@ -52,10 +52,34 @@ Rows 0 and 1 with their channels sit inside a substrate ring of their own, tied 
 8. **cap_cmim sides.** The generator draws sides up to 30 um, so each Miller capacitor is 24.9 um
    square (620 um2, as the 20 by 31 um of the schematic before).
 
+9. **Joined fingers that do not start.** Magic writes one transistor a finger: 418 in the core
+   against 91 instances in its schematic. To save bench time, a netlist with each transistor's
+   parallel fingers joined into one instance of ng fingers and summed junctions was tried in place of
+   signoff's extraction (commit 94042e3). Its first version gave core_loop 61.0 deg at tt against 64.4
+   deg on signoff's extraction, with equal devices, junctions and wiring capacitance net by net: the
+   kit's model adds estimates of overlap and fringe capacitance unless an instance says pre_layout=0,
+   as signoff's extraction does. With pre_layout=0 it gave 64.30 deg against 64.38. But in the sign-off
+   run of that commit every whole-port transient stopped at 6e-14 s with "timestep too small" at
+   power-up, where out and vmid start at mid-supply and vdd at zero. Joining the fingers of xout_p
+   (25) or xhold_p (10) alone was enough to stop it; the same with ng 1 or 2 ran. Timed alone over the
+   first 100 ns of slot_fast at tt, signoff's extraction took 127 s against 108 s for the schematic
+   (3,852 and 3,870 Newton iterations), so the fingers cost about a fifth more, not the doubling that
+   the stopped run of 9dedbb0 showed with the driver core's configuration and its faults running
+   beside it. Fix: the benches simulate signoff's own extraction; the joined netlist is gone.
+10. **The bench times of a run with other work beside it.** In the run of 9dedbb0 slot_fast took
+   1,154 to 1,347 s a corner against 691 to 795 s on the schematic. Those runs shared the 8 cores
+   with the driver core's configuration (five core_loop runs, then its faults), so they are no
+   measure of the extracted core alone (item 9 is).
+11. **A row met on the schematic.** core_loop first listed the bias generator and the level shifter
+    as cells of the analog configuration, which then judged core_phase_margin "met on the schematic",
+    a failure, since they have no layout. Fix: the configuration's one cell is the driver core, and
+    benches/core_loop.sp includes its neighbours' schematics itself, with the loop-gain fixture that
+    the port's stability bench uses.
+
 ## Extracted capacitance
 
-Magic's wiring capacitance, summed over each net from the extracted netlist of the run of
-`signoff sim signoff/arkod.toml slot_fast --corner tt` on this layout (2,491 fF in all):
+Magic's wiring capacitance, summed over each net from signoff's extraction of this layout in the run of
+`signoff sim signoff/arkod.toml slot_fast --corner tt` on commit 9dedbb0 (2,491 fF in all):
 
 | net | fF | its wiring in the layout |
 |---|---|---|
