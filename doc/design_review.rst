@@ -301,3 +301,70 @@ of the time did not hold, on commit 6fb01f6, one corner a run.
      - linearity row at all five corners; core_op.sp prints boost_current_max_ua at each corner and
        crossing; the port's linearity bench runs in `make crossings` at the five crossings and at sf,
        125 C, 3.0 V.
+
+Review of the drawn core
+------------------------
+
+The port's rows on the extracted driver core (sign-off run of commit a901323) against the schematic
+with estimated wire loads (sign-off run of commit 32d8f5c), at the five corners. The schematic as it
+stands now was run at fast for slot_fast and linearity (`signoff sim ... --schematic` on a901323). Each difference
+larger than a tenth of the row's margin on the schematic is a finding. The per-net capacitances are
+in doc/notes/driver-core-layout.md. The runs with part of the wiring capacitance removed used that
+run's own decks and netlists, with the core's capacitors on the named nets deleted, run by hand with
+ngspice one thread each; they are comparisons, not layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - slot_error_fast rose from 0.287 to 0.368% at fast (38% of its 0.213% margin), from 0.174 to
+       0.223% at tt (15%) and from 0.125 to 0.171% at fast_hot (12%). At fast, with the core's wiring
+       capacitance removed (815 capacitors) the figure was 0.098%; without that of the folding nodes,
+       the mirror gates and the cascode gates (210 capacitors) 0.252%; without that of inp and inn
+       (47) 0.296%; without that of gate_p, gate_n and out (89) 0.352%. Those nets carry 110 to 210 fF
+       each in the drawing, against the 30 fF that the schematic estimated: the mirror and cascode
+       gate lines run the length of their interdigitated rows, and inp and inn reach sixteen pair
+       units, two boosters and four switches over four rows. The schematic as it now stands (no
+       wire-load estimates, the resistors at their drawn lengths) gave 0.283% at fast.
+     - moderate
+     - None yet: the row is met with 0.132% of margin at its worst corner. The long gate lines and the
+       folding nodes' channel wiring are what a second drawing would shorten first; the stretch row
+       (0.1%) stays missed (signoff/pending, stretch_rows).
+     - slot_error_fast at every corner on the extracted core.
+   * - D2
+     - slot_error_slow fell from 0.240 to 0.157% at fast (32% of its margin) and from 0.277 to 0.249%
+       at tt (13%), and rose from 0.177 to 0.210% at slow (10%).
+     - minor
+     - None needed: met with 0.251% of margin at worst (tt). The cause was not separated by run in
+       slow mode. In fast mode at fast, the extracted devices with no wiring capacitance gave 0.098%
+       against 0.287% on the schematic, whose estimates and the model's pre-layout overlap capacitance
+       the extracted core does not carry; where that outweighs the drawn wiring the figure falls.
+     - slot_error_slow at every corner on the extracted core.
+   * - D3
+     - linearity fell from 0.305 to 0.259% at fast (24% of its 0.195% margin), from 0.248 to 0.205% at
+       tt (17%) and from 0.205 to 0.172% at slow_cold (11%). At fast the schematic as it now stands
+       (no wire-load estimates, the resistors at their drawn lengths) gave 0.306%, and the extracted
+       netlist with the core's wiring capacitance removed 0.256%.
+     - minor
+     - None needed. The change comes with the extracted devices, not with the wiring: their junctions
+       are the drawn ones rather than the model's from w and ng, and the model's pre-layout overlap
+       and fringe capacitance is off (pre_layout=0), which lowers the pairs' gate capacitance on the
+       bus. Which of the two it is was not separated by run.
+     - linearity at every corner on the extracted core.
+   * - D4
+     - offset_sigma fell from 3.77 to 3.27 mV over the same 30 seeds, a difference of twice its
+       0.23 mV margin on the schematic.
+     - minor
+     - None needed: the 3.5 mV aim before layout is now met. The extracted netlist has one instance a
+       finger (418 in the core against 91 instances in the schematic: each side of each pair is eight
+       fingers against four units), and the kit draws part of each instance's mismatch once whatever
+       its area, which is why the schematic drew the pairs and mirrors as units. More instances
+       average it. Both netlists use the kit's statistical model as it stands; the extracted one is
+       the one that describes the drawn fingers.
+     - offset_sigma on the extracted core; `make offset100` has not run on it.

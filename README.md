@@ -42,67 +42,78 @@ Every gate that swings rail to rail uses L = 0.6 um (NMOS) or 0.5 um (PMOS), the
 
 ## Results
 
-All figures are on the schematic with estimated wire loads in the driver core (no block is drawn yet).
-They come from the sign-off run of commit 32d8f5c in a clean clone (`bash .ci/run` with an empty HOME,
-alone on the machine, exit 0, 57.5 minutes (3,452 s) of wall time on 8 cores, ending SIGNOFF OPEN with
-every unmet row on the pending list). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs),
-fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss, 3.0 V, -40 C, wcs) and fast_hot (ff, 3.0 V, 125 C, wcs).
-The previous column is the worst of the sign-off run of commit b0fc46d at the four corners of the time,
-before the falling-step booster's n-well moved to vdd (doc/notes/linearity-fast-hot.md); on that
-commit linearity was 0.858% at fast_hot.
+Each cell gives the schematic's figure, then the extracted core's. Every port bench simulates the
+drawn driver core's extracted netlist (Magic's wiring capacitance with the drawn devices); the other
+blocks are schematics. Schematic: the sign-off run of commit 32d8f5c, with estimated wire loads in the
+driver core (57.5 minutes, alone on the machine). Extracted: the sign-off run of commit a901323 in a
+clean clone (`bash .ci/run` with an empty HOME, exit 0, 92.8 minutes (5,569 s) of wall time on 8 cores,
+SIGNOFF OPEN for signoff/arkod.toml with every unmet row on the pending list, SIGNOFF PASS for
+signoff/driver_core.toml). In its last 40 minutes, while the six frame runs held six cores, up to two
+one-thread ngspice runs of doc/notes/driver-core-layout.md's comparison used the other two. The corners
+are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss,
+3.0 V, -40 C, wcs) and fast_hot (ff, 3.0 V, 125 C, wcs).
 
-| row | limit | tt | slow | fast | slow_cold | fast_hot | previous, worst | status |
-|---|---|---|---|---|---|---|---|---|
-| function_fast, wrong slots | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| function_slow, wrong slots | 0 | 0 | | | | | 0 | met (tt only) |
-| supply_fast (mA) | 3.2 | 2.90 | | | | | 2.90 | met (tt only) |
-| supply_slow (mA) | 1.8 | 1.58 | | | | | 1.58 | met (tt only) |
-| slot_error_fast (% FS) | 0.5 | 0.174 | 0.213 | 0.287 | 0.156 | 0.125 | 0.290 | met on the schematic, pending the extracted core |
-| slot_error_slow (% FS) | 0.5 | 0.277 | 0.177 | 0.240 | 0.210 | 0.202 | 0.284 | met on the schematic, pending the extracted core |
-| linearity (% FS) | 0.5 | 0.248 | 0.175 | 0.305 | 0.205 | 0.181 | 0.481 | met |
-| gain, stretch | 0.8 to 1.0 | 0.899 | 0.905 | 0.891 | 0.907 | 0.905 | 0.898 | reported |
-| offset_sigma (mV), 30 samples | 4 | 3.77 | | | | | 3.75 | met (tt only) |
-| phase_margin (deg), nine levels, both modes | 55 | 64.4 | 66.3 | 61.3 | 64.6 | 66.8 | 61.4 | met |
-| enable_settling (ns) | 1000 | 186.5 | 210.5 | 161.5 | 222.5 | 201.5 | 222.5 | met |
-| noise, stretch (uV) | 300 | 210 | 231 | 196 | 184 | 225 | 231 | met, an estimate from .noise |
-| slot_error_fast_stretch (% FS) | 0.1 | 0.174 | 0.213 | 0.287 | 0.156 | 0.125 | 0.290 | missed |
-| model_agreement | 0.2 | | | | | | | not built |
-| sequencer_bench, sequencer_reset, sequencer_routing, sequencer_slack | | | | | | | | not built |
+| row | limit | tt | slow | fast | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| function_fast, wrong slots | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| function_slow, wrong slots | 0 | 0 / 0 | | | | | met (tt only) |
+| supply_fast (mA) | 3.2 | 2.90 / 2.92 | | | | | met (tt only) |
+| supply_slow (mA) | 1.8 | 1.58 / 1.59 | | | | | met (tt only) |
+| slot_error_fast (% FS) | 0.5 | 0.174 / 0.223 | 0.213 / 0.212 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.171 | met |
+| slot_error_slow (% FS) | 0.5 | 0.277 / 0.249 | 0.177 / 0.210 | 0.240 / 0.157 | 0.210 / 0.237 | 0.202 / 0.216 | met |
+| linearity (% FS) | 0.5 | 0.248 / 0.205 | 0.175 / 0.155 | 0.305 / 0.259 | 0.205 / 0.172 | 0.181 / 0.152 | met |
+| gain, stretch | 0.8 to 1.0 | 0.899 / 0.886 | 0.905 / 0.893 | 0.891 / 0.877 | 0.907 / 0.895 | 0.905 / 0.893 | reported |
+| offset_sigma (mV), 30 samples | 4 | 3.77 / 3.27 | | | | | met (tt only) |
+| phase_margin (deg), nine levels, both modes | 55 | 64.4 / 64.4 | 66.3 / 65.8 | 61.3 / 61.8 | 64.6 / 64.4 | 66.8 / 66.6 | met |
+| enable_settling (ns) | 1000 | 186.5 / 208.5 | 210.5 / 229.5 | 161.5 / 180.5 | 222.5 / 245.5 | 201.5 / 219.5 | met |
+| noise, stretch (uV) | 300 | 210 / 189 | 231 / 212 | 196 / - | 184 / - | 225 / 208 | an estimate from .noise; at fast and slow_cold the bench passed its 10-minute time-out on the extracted core (at fast alone: 608 s, 174 uV) |
+| slot_error_fast_stretch (% FS) | 0.1 | 0.174 / 0.223 | 0.213 / 0.212 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.171 | missed |
+| core_phase_margin (deg), signoff/driver_core.toml | 55 | - / 64.4 | - / 65.8 | - / 61.8 | - / 64.4 | - / 66.6 | met, extracted |
+| model_agreement | 0.2 | | | | | | not built |
+| sequencer_bench, sequencer_reset, sequencer_routing, sequencer_slack | | | | | | | not built |
+
+The differences between the two columns larger than a tenth of a row's margin are findings of the
+review of the drawn core in doc/design_review.rst, with their causes. In short: at fast the slot error
+rose by 0.081% of full scale with the wiring capacitance of the folding nodes, the mirror and cascode
+gate lines and the input pairs' gates, all 110 to 210 fF against the schematic's 30 fF estimates;
+linearity and the slow-mode slot error fell, and offset_sigma fell with one mismatch draw a finger.
 
 - The whole-port decks run at reltol 1e-3. On commit b0fc46d the slot figures within 0.1% of the 0.3%
   aim ran again at reltol 1e-4 (`signoff sim` with the deck's reltol line removed, in a copy of the
   commit): slot_fast at fast 0.287% against 0.290%, slot_slow at tt 0.286% against 0.284%, slot_slow at
-  fast 0.238% against 0.242%. They have not run at reltol 1e-4 on commit 32d8f5c.
+  fast 0.238% against 0.242%. No slot figure has run at reltol 1e-4 on the extracted core; slot_fast at
+  fast (0.368%) lies within 0.1% of the 0.3% aim.
 - The slot benches pace their time step by a window around each slot edge and let it grow in the 1 us
   holds (doc/notes/benches-cpu-time.md). At tt on commit 32d8f5c that moved error_pct by 0.0002% of
   full scale in each mode against the 0.5 ns step limit, and took about a third off each run.
-- `make offset100 MISMATCH_JOBS=5` on commit b0fc46d, samples with ngspice seeds 1 to 100 (1 to 30 are
-  the draw of the offset_sigma row): sigma 3.02 mV, 95% interval 2.65 to 3.50 mV, mean -1.25 mV. It has
-  not run on commit 32d8f5c, whose 30-sample figure moved from 3.75 to 3.77 mV. The 3.5 mV aim is the
-  row's, so it stays missed.
-- linearity is now worst at fast (0.305%). There the deviation from the endpoint line is a bow over the
-  whole range, largest at level 12 of 32 (7.1 mV), with the segment slopes rising from 0.87 at the
-  bottom to 0.90 in the middle and falling to 0.89 at the top (read from the run's outputs.txt), not a
-  bend of the lowest level alone. At slow it fell from 0.481% to 0.175% once the booster stopped leaking
-  at the bottom of the range. The port's linearity bench also ran at the five crossings and at sf, 125 C, 3.0 V, 0.264%
-  or less (doc/crossings.md).
-- The aims before layout missed on the schematic (linearity 0.3%, offset_sigma 3.5 mV, saturation
-  margin 100 mV) stand in signoff/pending as core_margin_aims.
+- `make offset100 MISMATCH_JOBS=5` on commit b0fc46d, on the schematic, samples with ngspice seeds 1 to
+  100 (1 to 30 are the draw of the offset_sigma row): sigma 3.02 mV, 95% interval 2.65 to 3.50 mV, mean
+  -1.25 mV. It has not run on the extracted core, whose 30-sample figure is 3.27 mV against 3.77 mV on
+  the schematic of 32d8f5c: the extracted netlist has one instance a finger, and the kit draws part of
+  each instance's mismatch once whatever its area, so more instances average it (review finding D4).
+- On the schematic of 32d8f5c linearity was worst at fast (0.305%), a bow over the whole range, largest
+  at level 12 of 32. On the extracted core it is 0.259% there (review finding D3). The port's linearity
+  bench also ran at the five crossings and at sf, 125 C, 3.0 V on the schematic, 0.264% or less
+  (doc/crossings.md).
+- The saturation margin aim before layout (100 mV), missed on the schematic, stands in signoff/pending
+  as core_margin_aims; the linearity and offset_sigma aims are met on the extracted core.
 
-Other figures that the benches print, from the same run (fast mode, worst over the frame):
+Other figures that the benches print, from the run of a901323 on the extracted core (fast mode, worst
+over the frame; the schematic's, from the run of 32d8f5c, in brackets):
 
 | figure | tt | slow | fast | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|---|
-| slot_fast history_pct (% FS) | 0.127 | 0.078 | 0.184 | 0.063 | 0.137 | below 0.1 |
-| slot_slow history_pct (% FS) | 0.115 | 0.118 | 0.097 | 0.093 | 0.136 | below 0.1 |
-| frame gain | 0.897 | 0.904 | 0.889 | 0.905 | 0.904 | 0.89 or more |
-| frame worst slot error (% FS) | 0.118 | 0.094 | 0.154 | 0.105 | 0.094 | |
-| select_delay_ns, slot edge to select at its switch | 3.72 | 5.99 | 2.48 | 5.55 | 4.19 | 6.6 or less |
-| reset_width_ns at the switch, least and most | 2.48 / 2.53 | 3.91 / 3.98 | 1.73 / 1.75 | 3.18 / 3.24 | 2.85 / 2.94 | 1.5 or more fast, 3.5 or less slow |
-| window_ns, slot edge to the next reset at its switch | 29.04 | 29.67 | 28.71 | 29.67 | 29.19 | 29.0 or more |
-| loop crossover, fast mode, low and mid level (MHz) | 72 / 95 | 45 / 70 | 96 / 123 | 71 / 95 | 47 / 74 | 120 or more at slow |
+| slot_fast history_pct (% FS) | 0.124 (0.127) | 0.087 (0.078) | 0.157 (0.184) | 0.060 (0.063) | 0.146 (0.137) | below 0.1 |
+| slot_slow history_pct (% FS) | 0.102 (0.115) | 0.110 (0.118) | 0.073 (0.097) | 0.087 (0.093) | 0.113 (0.136) | below 0.1 |
+| frame gain | 0.884 (0.897) | 0.892 (0.904) | 0.875 (0.889) | 0.893 (0.905) | 0.892 (0.904) | 0.89 or more |
+| frame worst slot error (% FS) | 0.098 (0.118) | 0.087 (0.094) | 0.134 (0.154) | 0.089 (0.105) | 0.074 (0.094) | |
+| select_delay_ns, slot edge to select at its switch | 3.72 (3.72) | 5.99 (5.99) | 2.49 (2.48) | 5.52 (5.55) | 4.18 (4.19) | 6.6 or less |
+| reset_width_ns at the switch, least and most | 2.49 / 2.53 | 3.89 / 3.98 | 1.72 / 1.75 | 3.18 / 3.23 | 2.86 / 2.94 | 1.5 or more fast, 3.5 or less slow |
+| window_ns, slot edge to the next reset at its switch | 29.04 (29.04) | 29.67 (29.67) | 28.71 (28.71) | 29.67 (29.67) | 29.19 (29.19) | 29.0 or more |
+| loop crossover, fast mode, low and mid level (MHz) | 71 / 93 (72 / 95) | 44 / 69 (45 / 70) | 95 / 120 (96 / 123) | 70 / 93 (71 / 95) | 45 / 73 (47 / 74) | 120 or more at slow |
 
-The history figure doubled with the wider input pairs, whose in+ gate charge it is. The plan's targets
+The frame gain fell by about 0.013 with the drawn wiring on inp, the in+ gate's side of the bus's
+charge sharing. The history figure doubled with the wider input pairs, whose in+ gate charge it is. The plan's targets
 missed here bind no row of the specification and are listed in signoff/pending as plan_timing.
 
 A random frame at tt, plotted by measure/plot_frame.py from `make frame PYTHON=/usr/bin/python3` on
@@ -111,41 +122,65 @@ commit 32d8f5c in a fresh copy with an empty HOME (0 wrong slots, worst slot 0.1
 
 ![random frame at tt](doc/frame_fast_tt.png)
 
-Time of each bench run in the sign-off run of commit 32d8f5c, in seconds, as each deck's `rusage all`
-prints it. This ngspice prints elapsed time and no CPU time; each run is one thread and signoff ran
-at most eight at once on the 8 cores with nothing else on the machine, so each figure is the CPU time
-that its run kept one core busy. The previous column is the same run's worst on commit b0fc46d, with
-three more whole-port runs beside it.
+Time of each bench run in the sign-off run of commit a901323 on the extracted core, in seconds, as
+each deck's `rusage all` prints it, with the schematic's in the run of commit 32d8f5c in the last
+column. This ngspice prints elapsed time and no CPU time; each run is one thread and signoff ran at
+most eight at once on the 8 cores, beside the driver core's configuration in the first 12 minutes
+and the two comparison runs in the last 40, so each figure is about the CPU time that its run kept one
+core busy.
 
-| bench | tt | slow | fast | slow_cold | fast_hot | all corners | previous, worst |
+| bench | tt | slow | fast | slow_cold | fast_hot | all corners | schematic, all corners |
 |---|---|---|---|---|---|---|---|
-| frame_fast | 1,449 | 1,419 | 1,507 | 1,531 | 1,326 | 7,232 | 1,379 |
-| frame_slow | 1,741 | | | | | 1,741 | 1,611 |
-| slot_fast | 755 | 739 | 795 | 787 | 691 | 3,767 | 1,295 |
-| slot_slow | 848 | 846 | 907 | 890 | 770 | 4,261 | 1,407 |
-| linearity | 486 | 403 | 533 | 476 | 448 | 2,346 | 545 |
-| offset, each of 30 samples | 83 to 131, 2,902 in all | | | | | 2,902 | 2,715 in all |
-| stability | 13 | 12 | 16 | 33 | 9 | 83 | 34 |
-| startup | 130 | 127 | 142 | 133 | 124 | 656 | 138 |
-| noise | 9.0 | 8.2 | 62 | 187 | 6.7 | 273 | 155 |
+| frame_fast | 2,428 | 2,350 | 2,383 | 2,466 | 2,216 | 11,843 | 7,232 |
+| frame_slow | 2,825 | | | | | 2,825 | 1,741 |
+| slot_fast | 1,114 | 1,118 | 1,164 | 1,177 | 1,054 | 5,627 | 3,767 |
+| slot_slow | 1,222 | 1,204 | 1,295 | 1,187 | 1,017 | 5,925 | 4,261 |
+| linearity | 663 | 562 | 757 | 693 | 638 | 3,313 | 2,346 |
+| offset, each of 30 samples | 113 to 214, 5,346 in all | | | | | 5,346 | 2,902 |
+| stability | 121 | 89 | 296 | 220 | 115 | 841 | 83 |
+| startup | 220 | 217 | 231 | 246 | 199 | 1,113 | 656 |
+| noise | 45 | 31 | over 600 | over 600 | 39 | | 273 |
 
-In all 23,260 s (388 minutes) of CPU in 57.5 minutes of wall time. The frame benches are the longest
-part now: the five frame_fast runs and frame_slow started last, after 28 minutes, and took the
-remaining 29. In the `make frame` run above, with up to seven other one-thread ngspice runs on the
-machine, frame_fast at tt took 1,222 s, against 1,449 s in the sign-off run.
+The whole run took 630 minutes of CPU (`time` of `.ci/run`) in 92.8 minutes of wall time, over the 90
+minutes that it must fit in (signoff/pending, ci_wall_time). The frame benches started last, after 52
+minutes, and took the remaining 41. signoff/driver_core.toml took 12 minutes beside it: DRC, LVS and
+extraction in 18 s, core_loop at five corners, then its two faults.
 
 Every transient bench starts from a power-up with `uic` and runs as fast at -40 C as at 27 C
 (doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point, and at -40 C they pay
 for it.
 
+## Layout of the driver core
+
+The driver core (input, summing and output stages with the inverting-input switches) is drawn by one
+Magic Tcl script, layout/driver_core.tcl, from the kit's sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim
+generators; `make layout` writes build/layout/driver_core.gds (never committed) in about 3 seconds.
+signoff/driver_core.toml holds its checks: the kit's KLayout DRC, Magic's extraction matched to the
+schematic by netgen, and core_phase_margin, the core as the port's follower fed by the bias generator's
+schematic, on the extracted netlist at every corner. Every port bench of signoff/arkod.toml simulates
+that extracted netlist in place of the schematic. The plan, the matching and the failures met while
+drawing it are in doc/notes/driver-core-layout.md.
+
+- Input pairs common-centroid (ABBA ABBA) with a dummy at each end, tied to vss (N) or to the well (P).
+- Each mirror and its cascodes interdigitated, each replica of the class-AB and floating-source bias
+  beside the device that it copies.
+- The two Miller capacitors side by side, each 24.9 um square, bottom plates on out.
+- The input stage's two rows and their channels inside a substrate ring of their own.
+- Every port labelled on its track in the top cell.
+
+Rows of devices over channels of Metal3 tracks; drops on Metal4, risers on Metal5 at the left. Plot of
+build/layout/driver_core.gds by `make layout-png` (layout/plot.py), 299 by 211 um:
+
+![driver core layout](doc/driver_core_layout.png)
+
 ## Set-up and use
 
-The project needs the machine's ngspice, Yosys and IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the machine's ngspice, Yosys, Magic and IHP SG13G2 kit under `$PDK_ROOT`, a Python with KLayout's module in `$PYTHON_EXE` (for the layout's EXTBlock layer), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine and run the work:
 
 ```
-bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (about 58 minutes on 8 cores)
+bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (about 93 minutes on 8 cores)
 make frame            # installs the Python packages, builds, then a random frame on transistors at typical (about 21 minutes), PNG in build/
 ```
 
@@ -153,22 +188,26 @@ Runs outside CI, each writing under build/:
 
 | command | what it runs | time on this machine |
 |---|---|---|
-| `make block BENCH=core_loop CORNER=fast` | one block bench of benches/blocks/ at one corner or crossing | seconds to 35 minutes |
+| `make layout` | the driver core's GDS from layout/driver_core.tcl (part of `make build`) | 3 seconds |
+| `make layout-png` | doc/driver_core_layout.png from that GDS | seconds |
+| `make block BENCH=core_loop CORNER=fast` | one block bench of benches/blocks/ at one corner or crossing, on the core's schematic | seconds to 35 minutes |
 | `make crossings` | every block bench at the five crossings of doc/crossings.md, then the port's linearity bench at those and at sf_hot, table in build/crossings/figures.md | about 85 minutes with 4 jobs |
 | `make offset100` | the offset bench on 100 mismatch samples at tt, sigma with its 95% interval | about 40 minutes with 4 jobs |
 | `make mismatch_frame` | a random frame in fast mode on 10 mismatch samples at tt, with their seeds | about 85 minutes with 4 jobs |
 
 `make deps` makes a virtual environment in build/venv from `$(PYTHON)` (python3 unless named, as in `make frame PYTHON=/usr/bin/python3`), which also sees that Python's own packages, and installs numpy, pytest and matplotlib into it, so an externally managed system Python serves as well as any other. Every recipe runs that environment's Python, and the Makefile puts it first on the path, so the benches' python3 is the same one. It is made again when PYTHON changes.
 
-`.ci/run` ends with `make test`, which runs pytest on the measurement scripts, then `signoff run` on each configuration in signoff/, then prints signoff/pending. `make build` synthesises the sequencer and writes its SPICE netlist under build/sequencer/.
+`.ci/run` ends with `make test`, which runs pytest on the measurement scripts, then `signoff run` on each configuration in signoff/, then prints signoff/pending. `make build` synthesises the sequencer and writes its SPICE netlist under build/sequencer/, and draws the driver core's layout under build/layout/. The two configurations run side by side, each into its own log in build/logs/, printed whole when both are done.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: storage_cell, level_shifter, level_shifter_strong, storage_array, input_stage, summing_stage, output_stage, driver_core, bias_generator, readout_port and the top level arkod |
+| layout/ | the driver core's Magic script, the EXTBlock writer and the plot of the layout |
 | rtl/, synth/, mk/ | the sequencer in SystemVerilog, its Yosys script and the netlist writer |
 | benches/ | the sign-off benches (plain ngspice decks), their fixtures, the stimulus generator and its generated files in benches/stim/, and block benches in benches/blocks/ |
 | measure/ | the measurement scripts that the benches call, with their tests in tests/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations (arkod.toml, the port; driver_core.toml, the drawn core), their locked limits and the pending list |
+| tests/ | the measurement scripts' tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the design review table and the design notes |

@@ -76,6 +76,12 @@ Rows 0 and 1 with their channels sit inside a substrate ring of their own, tied 
     benches/core_loop.sp includes its neighbours' schematics itself, with the loop-gain fixture that
     the port's stability bench uses.
 
+12. **The DC operating point at -40 C.** On the extracted core the noise bench passed its 10-minute
+    time-out at fast and slow_cold in the sign-off run of a901323; alone, at fast it took 608 s (174 uV),
+    and at slow_cold it had not finished after 17 minutes, against 62 and 187 s on the schematic. The
+    stability bench, which also starts from a DC point, took 296 s at fast against 16 s. Not mended:
+    noise is a stretch row, and its time-out stays at 10 minutes (signoff/pending, stretch_rows).
+
 ## Extracted capacitance
 
 Magic's wiring capacitance, summed over each net from signoff's extraction of this layout in the run of
