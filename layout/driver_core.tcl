@@ -216,6 +216,9 @@ proc item_height {item} {
 
 # ROWS
 # Each item: mos name type w l nf d g s b | res name n l a b bulk | cap name w l top bottom.
+# Sizes w and l are the schematic's, where each has its reason; nf splits w into fingers of 4.6 to 8 um
+# (the narrow replicas in one), so that the rows keep one height, and each unit of a matched group has
+# the nf of its partners.
 set N sg13_hv_nmos
 set P sg13_hv_pmos
 
