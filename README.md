@@ -66,7 +66,7 @@ are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs)
 | offset_sigma (mV), 30 samples | 4 | 3.77 / 3.27 | | | | | met (tt only) |
 | phase_margin (deg), nine levels, both modes | 55 | 64.4 / 64.4 | 66.3 / 65.8 | 61.3 / 61.8 | 64.6 / 64.4 | 66.8 / 66.6 | met |
 | enable_settling (ns) | 1000 | 186.5 / 208.5 | 210.5 / 229.5 | 161.5 / 180.5 | 222.5 / 245.5 | 201.5 / 219.5 | met |
-| noise, stretch (uV) | 300 | 210 / 189 | 231 / 212 | 196 / - | 184 / - | 225 / 208 | an estimate from .noise; at fast and slow_cold the bench passed its 10-minute time-out on the extracted core (at fast alone: 608 s, 174 uV) |
+| noise, stretch (uV) | 300 | 210 / 189 | 231 / 212 | 196 / - | 184 / - | 225 / 208 | an estimate from .noise; at fast and slow_cold the bench passed its 10-minute time-out on the extracted core; alone, 174 uV at fast (608 s) and 163 uV at slow_cold (1,541 s), and the time-out is now 40 minutes |
 | slot_error_fast_stretch (% FS) | 0.1 | 0.174 / 0.223 | 0.213 / 0.212 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.171 | missed |
 | core_phase_margin (deg), signoff/driver_core.toml | 55 | - / 64.4 | - / 65.8 | - / 61.8 | - / 64.4 | - / 66.6 | met, extracted |
 | model_agreement | 0.2 | | | | | | not built |

@@ -77,10 +77,11 @@ Rows 0 and 1 with their channels sit inside a substrate ring of their own, tied 
     the port's stability bench uses.
 
 12. **The DC operating point at -40 C.** On the extracted core the noise bench passed its 10-minute
-    time-out at fast and slow_cold in the sign-off run of a901323; alone, at fast it took 608 s (174 uV),
-    and at slow_cold it had not finished after 17 minutes, against 62 and 187 s on the schematic. The
-    stability bench, which also starts from a DC point, took 296 s at fast against 16 s. Not mended:
-    noise is a stretch row, and its time-out stays at 10 minutes (signoff/pending, stretch_rows).
+    time-out at fast and slow_cold in the sign-off run of a901323; alone, at fast it took 608 s (174 uV)
+    and at slow_cold 1,541 s (163 uV), against 62 and 187 s on the schematic. The stability bench,
+    which also starts from a DC point, took 296 s at fast against 16 s. The operating point itself is
+    not mended; the bench's time-out is now 40 minutes, inside the 40 that the frame runs beside it
+    take, and no sign-off run has tried it yet (signoff/pending, stretch_rows).
 
 ## Extracted capacitance
 
