@@ -368,3 +368,21 @@ ngspice one thread each; they are comparisons, not layouts.
        average it. Both netlists use the kit's statistical model as it stands; the extracted one is
        the one that describes the drawn fingers.
      - offset_sigma on the extracted core; `make offset100` has not run on it.
+   * - D5
+     - The gain (a stretch row, 0.8 to 1.0) fell by 0.012 to 0.014 at every corner, 0.891 to 0.877 at
+       fast: 12 to 15% of its margin to 0.8. At fast the linearity bench gave 0.892 on the schematic as
+       it now stands and 0.899 on the extracted netlist without the core's wiring capacitance; in
+       slot_fast at fast the gain was 0.879 on the extracted core and 0.900 without the capacitance of
+       inp and inn alone.
+     - minor
+     - None needed: the bus's charge sharing now counts the 116 fF of wiring on inp, the in+ gates'
+       side of the bus, which the schematic did not estimate. The gain's bounds gate nothing, and the
+       frame's gain and offset correction and the linearity row see it.
+     - gain at every corner; linearity and function rows.
+   * - D6
+     - noise (a stretch row, 300 uV) fell from 210 to 189 uV at tt, 231 to 212 at slow and 225 to 208
+       at fast_hot, 20 to 23% of its margin. At fast and slow_cold the bench passed its time-out in
+       the sign-off run (doc/notes/driver-core-layout.md, item 12).
+     - minor
+     - None needed; the cause was not separated by run. The bench's time-out is now 40 minutes.
+     - noise at every corner, an estimate from .noise.
