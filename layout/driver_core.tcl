@@ -68,7 +68,7 @@ proc mos {name type wtot l nf d g s b} {
     box $x0 $y0 $x0 $y0
     if {$tiny} {
         # narrow devices: no ring of their own (their bulk is the substrate or a neighbour's n-well);
-        # the generator's guard-0 offsets differ, so move it under the same origin
+        # the generator's guard-0 cell has other offsets from the origin, read from its GDS below
         magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 conn_gates 1 \
             viasrc 0 viadrn 0 viagate 0
         # strips: x from sx(i), y from ys1 to ys2; gate bar bottom gy1 gy2
@@ -147,7 +147,8 @@ proc mos {name type wtot l nf d g s b} {
 
 # RESISTOR
 # n straight rppd segments of l in one ring, in series by Metal2 jumpers, both ends at the bottom
-# (n even). Drawn straight, since the kit's LVS reads a bent resistor longer than its PCell's l.
+# (n even). Drawn straight, since a snake from the generator extracted as no rppd at all
+# (doc/notes/driver-core-layout.md).
 proc res {name n l a b bulk} {
     global xcur row rowy
     set x0 [expr {$xcur + 2.2}]
@@ -182,7 +183,7 @@ proc cap {name w l top bottom} {
     set y0 $rowy($row)
     box $x0 $y0 $x0 $y0
     magic::gencell sg13g2::cap_cmim $name w $w l $l
-    # bottom plate: its 0.6 um margin under the MIM, at the left
+    # bottom plate: its 0.6 um margin left of the MIM
     set xb [expr {$x0 + 0.3}]
     set yb [expr {$y0 + 1.5}]
     stack $xb $yb 4 5

@@ -17,7 +17,7 @@ def main(gds, bodies):
     with open(bodies) as lines:
         for line in lines:
             x1, y1, x2, y2 = (float(v) for v in line.split())
-            # 0.2 um past the body on every side, short of the contacts
+            # 0.2 um past the body on each long side; its ends stop at the body's, short of the contacts
             top.shapes(layer).insert(db.DBox(x1 - 0.2, y1, x2 + 0.2, y2))
             count += 1
     if count == 0:

@@ -10,6 +10,7 @@ layout: $(LAYOUT_BUILD)/driver_core.gds
 
 $(LAYOUT_BUILD)/driver_core.gds: layout/driver_core.tcl layout/extblock.py
 	mkdir -p $(LAYOUT_BUILD)
+	rm -f $@    # so that a script that stops early leaves no earlier GDS behind
 	PYTHON_EXE=$(KLAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/driver_core.tcl \
 		< /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -n 20 $(LAYOUT_BUILD)/magic.log; exit 1; }
 	test -s $@ || { echo "layout: Magic wrote no $@" >&2; exit 1; }
