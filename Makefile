@@ -20,6 +20,7 @@ include mk/sequencer.mk
 include mk/mismatch.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
 
 # BUILD
 build: sequencer layout

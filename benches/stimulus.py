@@ -218,25 +218,44 @@ def static_sources(events, offsets, slow=0.0, enable=1.0, names=None):
     return lines
 
 
-def read_sequence(order, hold_last=0.0):
-    """Reset, hold and select events reading the cells in order, one 50 ns slot each."""
+# Control edges of a read slot in ns from its start, named as the sequencer's outputs
+READ_TIMING_NS = {
+    "bus_reset_rise": 0.0,
+    "bus_reset_fall": 2.0,
+    "core_hold_rise": 0.0,
+    "core_hold_fall": 2.4,
+    "select_fall": 0.3,         # the previous cell's select
+    "select_rise": 2.8,
+}
+
+
+def read_sequence(order, hold_last=0.0, lengths=None, timing=None):
+    """Reset, hold and select events reading the cells in order, one slot each, 50 ns unless
+    lengths gives each slot its own, with the edges of READ_TIMING_NS unless timing gives them."""
+    order = list(order)
+    if lengths is None:
+        lengths = [READ_SLOT_NS] * len(order)
+    if len(lengths) != len(order):
+        raise ValueError(f"{len(lengths)} slot lengths for {len(order)} reads")
+    edge = READ_TIMING_NS if timing is None else timing
     events = {"reset_initial": 1.0, "track_initial": 1.0, "reset": [], "hold": [], "track": [(WRITE_NS, 0.0)]}
     start = WRITE_NS + 30.0
     previous = None
     slots = []
+    t0 = start
     for index, cell in enumerate(order):
-        t0 = start + index * READ_SLOT_NS
         if index:
-            events["reset"].append((t0, 1.0))
-        events["hold"].append((t0, 1.0))
+            t0 += lengths[index - 1]
+            events["reset"].append((t0 + edge["bus_reset_rise"], 1.0))
+        events["hold"].append((t0 + edge["core_hold_rise"], 1.0))
         if previous is not None:
-            events[f"sel{previous}"].append((t0 + 0.3, 0.0))
-        events["reset"].append((t0 + 2.0, 0.0))
-        events["hold"].append((t0 + 2.4, 0.0))
-        events.setdefault(f"sel{cell}", []).append((t0 + 2.8, 1.0))
-        slots.append((cell, t0 + 2.8))
+            events[f"sel{previous}"].append((t0 + edge["select_fall"], 0.0))
+        events["reset"].append((t0 + edge["bus_reset_fall"], 0.0))
+        events["hold"].append((t0 + edge["core_hold_fall"], 0.0))
+        events.setdefault(f"sel{cell}", []).append((t0 + edge["select_rise"], 1.0))
+        slots.append((cell, t0 + edge["select_rise"]))
         previous = cell
-    end = start + len(order) * READ_SLOT_NS + hold_last
+    end = start + sum(lengths) + hold_last
     return events, slots, end
 
 
@@ -297,6 +316,94 @@ def startup():
     return lines
 
 
+# PORT MODEL
+MODEL_CELLS = 5             # the two full-scale changes of SLOT_PATTERN and their references
+
+
+class TimingError(ValueError):
+    pass
+
+
+def read_timing(path):
+    """Edge times that benches/model/sequencer.sp wrote, as name = value lines in ns."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TimingError(f"{path}: cannot read the sequencer timing ({error.strerror})") from None
+    timing = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise TimingError(f"{path}:{number}: expected 'name = value', found {line.strip()!r}")
+        if name == "missing_edges":
+            raise TimingError(f"{path}: the sequencer deck found no frame or missed {value.strip()} edges")
+        if name in timing:
+            raise TimingError(f"{path}:{number}: {name} given twice")
+        try:
+            timing[name] = float(value)
+        except ValueError:
+            raise TimingError(f"{path}:{number}: {name} is not a number: {value.strip()!r}") from None
+    check_timing(timing, path)
+    return timing
+
+
+def check_timing(timing, source="timing"):
+    """Every edge inside the first half of the slot, each pulse longer than its edges, and the
+    previous select off before the next one turns on."""
+    unknown = [name for name in timing if name not in READ_TIMING_NS]
+    if unknown:
+        raise TimingError(f"{source}: unknown edge {', '.join(unknown)}")
+    missing = [name for name in READ_TIMING_NS if name not in timing]
+    if missing:
+        raise TimingError(f"{source}: no value for {', '.join(missing)}")
+    for name, value in timing.items():
+        if not 0.0 <= value < SLOT_NS / 2:
+            raise TimingError(f"{source}: {name} = {value} ns lies outside 0 to {SLOT_NS / 2} ns")
+    for pulse in ("bus_reset", "core_hold"):
+        if timing[f"{pulse}_fall"] - timing[f"{pulse}_rise"] <= EDGE_NS:
+            raise TimingError(f"{source}: {pulse} falls before it has risen")
+    if timing["select_rise"] <= timing["select_fall"]:
+        raise TimingError(f"{source}: the next select rises before the previous one falls")
+
+
+def model_slot(timing=None):
+    """The port model's slot read, with the control edges at the slot start plus timing
+    (READ_TIMING_NS unless given, for example the sequencer's from read_timing)."""
+    if timing is not None:
+        check_timing(timing)
+    offsets = SLOT_PATTERN[:MODEL_CELLS] + [0.0] * (CELLS - MODEL_CELLS)
+    held = [cell for cell in SLOT_HELD if cell < MODEL_CELLS]
+    lengths = [SLOT_NS + (HOLD_NS + 20.0 if cell in held else 0.0) for cell in range(MODEL_CELLS)]
+    events, slots, end = read_sequence(range(MODEL_CELLS), lengths=lengths, timing=timing)
+    starts = [time for time, level in events["hold"] if level == 1.0]
+    lines = ["* generated by benches/stimulus.py; edit the generator, not this file",
+             f".param read_end={end:.1f}n",
+             f".csparam written_at={WRITE_NS - 10.0:.1f}e-9",
+             f".csparam read_count={MODEL_CELLS}",
+             "* held cells " + " ".join(map(str, held))]
+    if timing is not None:
+        lines += [f"* {name} {timing[name]:.4f} ns" for name in READ_TIMING_NS]
+    lines += [f"* read {cell} from {time:.1f} ns, level {offsets[cell]:+.4f}" for cell, time in slots]
+    lines += static_sources(events, offsets)
+
+    # The write phase is paced only through the power-up and around the track fall. Paced
+    # throughout, the run at tt took 99 s instead of 73 s and its figures moved by 2e-7 % of full scale.
+    lines.append(pwl("vpace_window", "pace_window", pace_window([0.0, WRITE_NS] + starts)))
+    return lines
+
+
+def write_model_slot(out, timing_path=None):
+    """Writes the model_slot include to out, with the edges of a sequencer.txt if given."""
+    timing = None if timing_path is None else read_timing(timing_path)
+    out = Path(out)
+    out.write_text("\n".join(model_slot(timing)) + "\n")
+    return out
+
+
 BENCHES = {
     "frame_fast": lambda: frame(0),
     "frame_slow": lambda: frame(1),
@@ -305,6 +412,7 @@ BENCHES = {
     "linearity": linearity,
     "offset": offset,
     "startup": startup,
+    "model_slot": model_slot,
 }
 
 
@@ -312,7 +420,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(Path(__file__).parent / "stim"))
     parser.add_argument("--check", action="store_true", help="fail if a written file differs")
+    commands = parser.add_subparsers(dest="command")
+    single = commands.add_parser("model_slot", help="one model_slot include, with measured sequencer timing")
+    single.add_argument("--timing", help="sequencer.txt from benches/model/sequencer.sp")
+    single.add_argument("--out", dest="include", required=True, help="include file to write")
     args = parser.parse_args(argv)
+
+    if args.command == "model_slot":
+        try:
+            write_model_slot(args.include, args.timing)
+        except TimingError as error:
+            print(error, file=sys.stderr)
+            return 1
+        return 0
+
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     stale = []

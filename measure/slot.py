@@ -19,14 +19,23 @@ def held_output(table, rises, cell):
     return value_at(time, table["out"], instant)
 
 
-def slot_figures(table, written, settle_ns):
-    time = table["time"]
+def first_rises(table, count):
+    """Time of the first select rise of each of cells 0 to count - 1."""
     rises = {}
     for rise, cell in select_rises(table):
         rises.setdefault(cell, rise)
-    missing = [cell for cell in range(AFTER_PLUS + 1) if cell not in rises]
+    missing = [cell for cell in range(count) if cell not in rises]
     if missing:
         raise MeasureError(f"cells {missing} were never selected")
+    return rises
+
+
+def change_figures(table, written, settle_ns, rises=None):
+    """Settling errors of the full-scale changes up (cell 1) and down (cell 3) against the held
+    references of cells 2 and 4, in % of full scale referred to the input, and the gain."""
+    time = table["time"]
+    if rises is None:
+        rises = first_rises(table, DOWN_REFERENCE + 1)
 
     up_reference = held_output(table, rises, UP_REFERENCE)
     down_reference = held_output(table, rises, DOWN_REFERENCE)
@@ -41,13 +50,25 @@ def slot_figures(table, written, settle_ns):
 
     up_pct = settled_error(UP, UP_REFERENCE, up_reference)
     down_pct = settled_error(DOWN, DOWN_REFERENCE, down_reference)
-    after_minus = held_output(table, rises, AFTER_MINUS)
-    after_plus = held_output(table, rises, AFTER_PLUS)
-    history = (after_plus - after_minus - gain * (written[AFTER_PLUS] - written[AFTER_MINUS])) / gain / FULL_SCALE_V * 100
     return {
         "error_pct": max(abs(up_pct), abs(down_pct)),
         "error_up_pct": up_pct,
         "error_down_pct": down_pct,
+        "gain": gain,
+    }
+
+
+def slot_figures(table, written, settle_ns):
+    rises = first_rises(table, AFTER_PLUS + 1)
+    changes = change_figures(table, written, settle_ns, rises)
+    gain = changes["gain"]
+    after_minus = held_output(table, rises, AFTER_MINUS)
+    after_plus = held_output(table, rises, AFTER_PLUS)
+    history = (after_plus - after_minus - gain * (written[AFTER_PLUS] - written[AFTER_MINUS])) / gain / FULL_SCALE_V * 100
+    return {
+        "error_pct": changes["error_pct"],
+        "error_up_pct": changes["error_up_pct"],
+        "error_down_pct": changes["error_down_pct"],
         "history_pct": abs(history),
         "gain": gain,
     }

@@ -97,3 +97,70 @@ def test_slot_holds_run_unpaced():
         low = [(a[0], b[0]) for a, b in zip(points, points[1:]) if a[1] == 0.0 and b[1] == 0.0]
         assert len(low) == 4
         assert all(stop - start > stimulus.HOLD_NS - 2 * stimulus.PACE_AFTER_NS for start, stop in low)
+
+
+# MODEL SLOT TIMING
+
+SEQUENCER_TXT = """bus_reset_rise = 0.1876
+bus_reset_fall = 2.4803
+core_hold_rise = 0.1847
+core_hold_fall = 2.5341
+select_fall = 0.3095
+select_rise = 2.8784
+"""
+
+
+def read_starts(lines):
+    return [float(line.split()[4]) for line in lines if line.startswith("* read")]
+
+
+def test_model_slot_moves_each_select_by_its_delay():
+    timing = dict(stimulus.READ_TIMING_NS, select_rise=3.3)
+    fixed, moved = read_starts(stimulus.model_slot()), read_starts(stimulus.model_slot(timing))
+    assert len(fixed) == stimulus.MODEL_CELLS
+    assert [after - before for before, after in zip(fixed, moved)] == pytest.approx([0.5] * stimulus.MODEL_CELLS)
+
+
+def test_read_sequence_places_the_reset_fall_at_the_slot_start_plus_its_delay():
+    timing = dict(stimulus.READ_TIMING_NS, bus_reset_fall=2.51)
+    events, _, _ = stimulus.read_sequence(range(3), lengths=[28.1] * 3, timing=timing)
+    falls = [time for time, level in events["reset"] if level == 0.0]
+    start = stimulus.WRITE_NS + 30.0
+    assert falls == pytest.approx([start + 2.51, start + 28.1 + 2.51, start + 56.2 + 2.51])
+
+
+def test_default_timing_is_the_fixed_read_timing():
+    assert stimulus.model_slot() == [line for line in stimulus.model_slot(dict(stimulus.READ_TIMING_NS))
+                                     if not line.startswith(("* bus_reset", "* core_hold", "* select"))]
+
+
+def test_timing_file_writes_the_include(tmp_path):
+    (tmp_path / "sequencer.txt").write_text(SEQUENCER_TXT)
+    out = tmp_path / "model_slot.inc"
+    assert stimulus.main(["model_slot", "--timing", str(tmp_path / "sequencer.txt"), "--out", str(out)]) == 0
+    assert "vsel0_unit sel0_unit 0 pwl(0.0000n 0 532.8784n 0 533.0784n 1" in out.read_text()
+
+
+def test_missing_timing_file_fails_clearly(tmp_path, capsys):
+    out = tmp_path / "model_slot.inc"
+    assert stimulus.main(["model_slot", "--timing", str(tmp_path / "sequencer.txt"), "--out", str(out)]) == 1
+    assert "cannot read the sequencer timing" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    (SEQUENCER_TXT.replace("select_rise = ", "select_rise "), "expected 'name = value'"),
+    (SEQUENCER_TXT.replace("2.8784", "2.87.84"), "select_rise is not a number"),
+    (SEQUENCER_TXT.replace("core_hold_fall = 2.5341\n", ""), "no value for core_hold_fall"),
+    (SEQUENCER_TXT + "select_rise = 2.9\n", "select_rise given twice"),
+    (SEQUENCER_TXT.replace("select_fall", "select_fell"), "unknown edge select_fell"),
+    (SEQUENCER_TXT.replace("2.4803", "0.1"), "bus_reset falls before it has risen"),
+    (SEQUENCER_TXT.replace("2.8784", "30.9"), "select_rise = 30.9 ns lies outside"),
+    (SEQUENCER_TXT.replace("2.8784", "0.2"), "the next select rises before the previous one falls"),
+    ("missing_edges = 2\n", "found no frame or missed 2 edges"),
+])
+def test_garbled_timing_file_fails_clearly(tmp_path, text, message):
+    path = tmp_path / "sequencer.txt"
+    path.write_text(text)
+    with pytest.raises(stimulus.TimingError, match=message):
+        stimulus.read_timing(path)

@@ -150,6 +150,63 @@ Every transient bench starts from a power-up with `uic` and runs as fast at -40 
 (doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point, and at -40 C they pay
 for it.
 
+## Port model
+
+The Python model in model/ follows the read path one effect at a time (model/port.py): the write
+switch's charge left on the cell, the read switch's charge, the charge sharing of the cell with the bus
+and the in+ gate (each a capacitance against its level), the bus reset's remainder, the charge that
+in+ still draws after the reset opens because its pairs come from the previous slot's common mode, the
+follower's static transfer (its offset and its bend at the ends of the range), and slew then two-pole
+settling. The noise figure is an estimate: the core's integrated .noise with the sampled kT/C of the
+cell and of the bus reset added, because ngspice has no periodic noise analysis.
+
+The `model` bench in signoff/arkod.toml is a command (model/bench.py). At each corner it runs six decks
+of benches/model/ through signoff's header and netlist, with the driver core extracted:
+
+| deck | what it runs | parameters |
+|---|---|---|
+| sequencer | the synthesised sequencer alone, one fast-mode frame to read slot 1 | reset, hold and select edges of a slot |
+| cell | one storage cell with its shifters at seven levels | Cs against level, write error, read charge, select delay |
+| bus | the storage array without the core | bus capacitance against level, reset remainder |
+| core | core and bias generator as a follower, DC sweep, loop gain at five levels (three in slow mode), .noise | static transfer, crossover and phase margin, noise |
+| core_step | the same with the slot bench's four full-scale changes after holds at the sequencer's timing, and a ramp | slew rates, delay, in+ charge and its memory |
+| slot_fast | the read path at the sequencer's timing, cells -FS, +FS, +FS held 1 us, -FS, -FS held 1 us | the transistors' slot error, judged as slot_fast judges it |
+
+It then writes parameters.json in the run folder, runs the model on the slot bench's sequence, and
+prints model.delta_pct, the difference of the model's slot error at 20 ns in fast mode from the
+transistors' at that corner (the model_agreement row, at most 0.2 %). It also runs 1,000 random frames
+a mode from seed 2026, each from an idle port, and the linearity bench's 32 levels.
+
+Figures of `signoff sim signoff/arkod.toml model --corner C` on the working tree that became this
+commit, each run alone on the extracted core (five at once with other work on the machine):
+
+| figure | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| model slot error at 20 ns, fast mode (%) | 0.194 | 0.524 | 0.326 | 0.140 | 0.355 |
+| transistors, same deck (%) | 0.228 | 0.209 | 0.367 | 0.176 | 0.169 |
+| model_agreement, delta_pct (%, at most 0.2) | 0.034 | **0.315, missed** | 0.040 | 0.036 | 0.185 |
+| up change alone: model / transistors (%) | -0.169 / +0.032 | -0.174 / +0.102 | -0.168 / -0.041 | -0.015 / +0.076 | +0.050 / +0.119 |
+| random frames, fast mode: worst slot / 99th percentile of a slot (%) | 0.196 / 0.165 | 0.516 / 0.224 | 0.330 / 0.275 | 0.139 / 0.129 | 0.350 / 0.196 |
+| random frames, slow mode: worst slot / 99th percentile of a slot (%) | 0.172 / 0.142 | 0.197 / 0.155 | 0.082 / 0.066 | 0.174 / 0.148 | 0.206 / 0.168 |
+| linearity, fast mode (%), beside the linearity bench's | 0.241 / 0.205 | 0.240 / 0.155 | 0.266 / 0.259 | 0.211 / 0.172 | 0.222 / 0.152 |
+| noise estimate (uV) | 185 | 206 | 171 | 158 | 203 |
+| bench CPU (s) | 499 | 460 | 864 | 729 | 476 |
+
+The linearity bench's figures are those of the sign-off run of a901323. model_agreement is met at tt,
+fast, slow_cold and fast_hot and missed at slow, where the model puts the down change at 0.524 %
+against the transistors' 0.209 %. At the hot corners the model's in+ memory charge, taken from the
+core step deck with a bus driven through 50 Ohm, is larger than the floating bus of the read path
+shows, and the up change is off by 0.07 to 0.28 % at every corner (doc/notes/port-model.md). The row
+stays in signoff/pending with this one recorded attempt.
+Longer records: `make model_record CORNER=C` runs the bench, then 20,000 frames a mode on its parameters.
+On the parameters of the tt run above (`python3 -m model.record parameters.json --frames 20000`), the
+worst slot of 640,000 was 0.196 % in fast mode and 0.172 % in slow mode, the 99th percentile of a slot
+0.165 % and 0.142 %, and 18.5 % and 6.2 % of slots were over 0.1 %.
+The planted fault fault_circuit_model (tests/faults/tail_ratio.patch, the input stage's tail current
+three times too large) is caught by phase_margin, 45.2 deg at tt; at tt it moves the model's fast-mode
+slew rates from 302 / 267 to 635 / 773 V/us, its slot error from 0.194 to 0.078 % and its slow-mode
+worst slot from 0.172 to 0.236 % (the same signoff sim on a patched copy).
+
 ## Layout of the driver core
 
 The driver core (input, summing and output stages with the inverting-input switches) is drawn by one
@@ -194,6 +251,7 @@ Runs outside CI, each writing under build/:
 | `make crossings` | every block bench at the five crossings of doc/crossings.md, then the port's linearity bench at those and at sf_hot, table in build/crossings/figures.md | about 85 minutes with 4 jobs |
 | `make offset100` | the offset bench on 100 mismatch samples at tt, sigma with its 95% interval | about 40 minutes with 4 jobs |
 | `make mismatch_frame` | a random frame in fast mode on 10 mismatch samples at tt, with their seeds | about 85 minutes with 4 jobs |
+| `make model_record CORNER=tt` | the model bench at one corner, then 20,000 random frames a mode on its parameters | about 10 minutes |
 
 `make deps` makes a virtual environment in build/venv from `$(PYTHON)` (python3 unless named, as in `make frame PYTHON=/usr/bin/python3`), which also sees that Python's own packages, and installs numpy, pytest and matplotlib into it, so an externally managed system Python serves as well as any other. Every recipe runs that environment's Python, and the Makefile puts it first on the path, so the benches' python3 is the same one. It is made again when PYTHON changes.
 
@@ -208,6 +266,7 @@ Runs outside CI, each writing under build/:
 | rtl/, synth/, mk/ | the sequencer in SystemVerilog, its Yosys script and the netlist writer |
 | benches/ | the sign-off benches (plain ngspice decks), their fixtures, the stimulus generator and its generated files in benches/stim/, and block benches in benches/blocks/ |
 | measure/ | the measurement scripts that the benches call, with their tests in tests/ |
+| model/ | the port model, its fit from the block runs and the model bench's command |
 | signoff/ | the two sign-off configurations (arkod.toml, the port; driver_core.toml, the drawn core), their locked limits and the pending list |
 | tests/ | the measurement scripts' tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the design review table and the design notes |
