@@ -177,8 +177,11 @@ prints model.delta_pct, the difference of the model's slot error at 20 ns in fas
 transistors' at that corner (the model_agreement row, at most 0.2 %). It also runs 1,000 random frames
 a mode from seed 2026, each from an idle port, and the linearity bench's 32 levels.
 
-Figures of `signoff sim signoff/arkod.toml model --corner C` on the working tree that became this
-commit, each run alone on the extracted core (five at once with other work on the machine):
+Figures of `signoff sim signoff/arkod.toml model --corner C` on the extracted core, one run a corner,
+five at once with other work on the machine. slow and fast_hot ran on the committed sources. tt, fast
+and slow_cold ran with an earlier benches/model/sequencer.sp (42 fast cycles, loose tolerance up to
+read slot 1), whose edges at tt lie within 0.4 ps of the committed deck's; that deck lost its frame at
+slow and fast_hot (doc/notes/port-model.md).
 
 | figure | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
