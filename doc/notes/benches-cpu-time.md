@@ -78,3 +78,71 @@ and no pace_window source (each deck's `rusage all`, one thread a run, two runs 
 error_pct moved by 0.0002% of full scale in each mode and history_pct by 0.0001% or less, against the
 0.01% that the change may move them. Each run took about a third less time. The frame benches have no
 holds and keep the 0.5 ns limit.
+
+## Static decks: the step limit in the quiet stretches
+
+### Symptom
+
+Recent sign-off runs on 8 cores took 79 to 93 minutes against the 90 minutes that CI has, and another
+bench is on its way. offset is the largest single consumer: 30 mismatch samples at tt of about 178 s
+each, 89 CPU-minutes in all. linearity takes 560 to 760 s at each of the five corners.
+
+### Cause
+
+Both static decks run `.tran 0.05n {read_end} 0 0.5n uic` at reltol 1e-4, so every stretch in which
+nothing switches costs two time points a nanosecond. In the offset deck at tt most of the run is such a
+stretch: after the power-up the port only tracks until the track fall at 500 ns, and the mid-scale
+cell is held for 300 ns before its read at 979 ns. Accepted time points of the offset deck at tt,
+from the run deck of commit d13ca6e run in ngspice with `wrdata` of v(out) added:
+
+| stretch of the offset deck | 0.5 ns limit | 10 ns limit |
+|---|---|---|
+| power-up, 0 to 100 ns | 503 | 465 |
+| write phase, 100 to 498 ns | 796 | 47 |
+| track fall, 498 to 530 ns | 188 | 152 |
+| three read slots, 530 to 690 ns | 1,225 | 1,012 |
+| final hold, 690 to 980 ns | 581 | 42 |
+
+The power-up, the track fall and the read edges (about 300 points in the first 10 ns of each slot) set
+their own steps of 0.03 to 0.2 ns; the step limit binds only in the quiet stretches.
+
+The pacer of benches/fixture/time_step.inc does not suit these decks. Its sine was sized for reltol
+1e-3; at 1e-4 it holds the step near 0.18 ns while the window is high, shorter than the 0.5 ns it
+would replace. Paced as model_slot is (through the power-up, around the track fall and for 60 ns
+after each slot start) with a 10 ns limit, the offset deck at tt took 2,744 accepted points but 1,041
+rejected ones and 11,330 iterations against 11,248, and 135 s against 140 s: no saving.
+
+linearity reads 32 cells back to back, 50 ns each, so its only quiet stretch is the write phase: 796
+of its 14,607 accepted points at tt. With the 10 ns limit and no pacer at all, which bounds what any
+pacing can save, the deck took 11,489 points but 55,782 iterations against 61,751 and 581 s against
+643 s (the run decks of d13ca6e at tt, both at once, one thread each). That is 10%, not the quarter
+that would justify the change, so linearity keeps its 0.5 ns limit. Its figures moved little:
+deviation_pct 0.20527% to 0.20585% of full scale and gain 0.886156 to 0.886158.
+
+### Fix
+
+benches/offset.sp runs with a 10 ns step limit and no pacer; its stimulus is unchanged, so the written
+samples, the read timing and the measuring instants are those of before. The figure rests on the
+mid-scale read after the 300 ns hold, and that read moved by at most 1 uV in every run below. The two
+outer reads, taken 46 ns into a settling slot, only set the gain: unpaced, the +1 V read moved by
+32 uV, 35 uV from a run with a 0.1 ns limit. Pacing from 10 ns before each read instant to 1 ns after it
+brought it to 15 uV of that run but cost 7% more iterations and did not move input_mv, so it was not taken.
+
+Each pair ran at once, one thread a run, through `signoff sim signoff/arkod.toml offset --corner tt
+-j 1 --samples 0` (no mismatch) and `--samples 3`, in the working tree with the change and in a
+worktree of commit d13ca6e (`git worktree add --detach`) with the layout's GDS copied in. Without
+`--samples` the deck runs the row's 30 samples. Times are each deck's `rusage all`:
+
+| run | input_mv, 0.5 ns | input_mv, 10 ns | gain, 0.5 ns | gain, 10 ns | points, 0.5 ns | points, 10 ns | iterations, 0.5 ns | iterations, 10 ns | elapsed (s), 0.5 ns | elapsed (s), 10 ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -1.08574 | -1.08576 | 0.884186 | 0.884174 | 3,295 | 1,690 | 11,248 | 8,086 | 129.8 | 96.4 |
+| tt, sample 1 | -2.02580 | -2.02583 | 0.883602 | 0.883589 | 3,288 | 1,682 | 11,203 | 7,993 | 145.2 | 101.8 |
+| tt, sample 2 | 0.113175 | 0.113178 | 0.883584 | 0.883566 | 3,309 | 1,715 | 11,342 | 8,205 | 123.9 | 94.2 |
+| tt, sample 3 | 2.40279 | 2.39150 | 0.882306 | 0.882290 | 3,307 | 1,707 | 11,324 | 8,149 | 132.2 | 93.5 |
+
+The four runs took 531 s before and 386 s after, 27% less, with 28% fewer iterations; over the 30
+samples that is about 24 CPU-minutes. offset_sigma over the three samples went from 2.2147 mV to
+2.2090 mV. input_mv moved by 0.00003 mV or less, except in sample 3, where it moved by 0.0113 mV
+because static_run.inc prints the outputs to six digits: the mid-scale read moved from 1.652115 V to
+1.652114 V and its printed value from 1.65212 to 1.65211, one step of 10 uV, which is 0.0113 mV at
+the input. The figure moves in such steps whatever the deck.
