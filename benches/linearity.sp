@@ -14,6 +14,10 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 
 
 .include fixture/power_up.inc
 
-.tran 0.05n {read_end} 0 0.5n uic
+* TIME STEP
+* The step limit is 10 ns. The power-up and the read edges set their own short steps, so the limit
+* binds only in the write phase. fixture/static_run.inc runs the power-up at reltol 1e-4 and the rest
+* at 1e-3 (doc/notes/static-benches-cpu.md).
+.tran 0.05n {read_end} 0 10n uic
 .include fixture/static_run.inc
 .end

@@ -16,9 +16,10 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 
 
 * TIME STEP
 * The step limit is 10 ns, so the write phase after the power-up and the 300 ns final hold run in
-* long steps, while the power-up, the track fall and the read edges keep the short steps that reltol
-* 1e-4 sets by itself. The deck has no pacer: at reltol 1e-4 the sine of fixture/time_step.inc holds
-* the step near 0.18 ns, shorter than the 0.5 ns limit it would replace (doc/notes/benches-cpu-time.md).
+* long steps, while the power-up, the track fall and the read edges keep the short steps that the
+* tolerance sets by itself. The deck has no pacer: at reltol 1e-4 the sine of fixture/time_step.inc
+* held the step near 0.18 ns (doc/notes/benches-cpu-time.md). fixture/static_run.inc runs the
+* power-up at reltol 1e-4 and the rest at 1e-3 (doc/notes/static-benches-cpu.md).
 .tran 0.05n {read_end} 0 10n uic
 .include fixture/static_run.inc
 .end

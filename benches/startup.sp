@@ -14,6 +14,10 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 
 
 .include fixture/power_up.inc
 
+* TOLERANCE
+* The deck keeps the header's reltol 1e-4. At 1e-3 it stopped with "timestep too small" on vdd, at tt
+* 41 ns into the power-up and, with the power-up at 1e-4, at slow_cold 100 ns after enable fell in
+* slow mode (doc/notes/static-benches-cpu.md).
 .tran 1n {startup_end} 0 5n uic
 .control
 set num_threads=1

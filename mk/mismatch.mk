@@ -20,7 +20,7 @@ FRAME_SAMPLES ?= 10
 
 .PHONY: offset100 mismatch_frame
 
-# The offset bench runs 63 to 90 s a sample on one core: 100 samples took 50 minutes with 3 jobs at once.
+# The offset bench runs 47 to 69 s a sample on one core, two runs at once (doc/notes/static-benches-cpu.md).
 offset100: deps
 	mkdir -p $(MISMATCH_BUILD)
 	$(SIGNOFF) sim signoff/arkod.toml offset --corner tt --samples $(OFFSET_SAMPLES) --seed $(MISMATCH_SEED) \

@@ -61,4 +61,12 @@ cost what the warm ones do.
 
 noise and stability still start from a DC operating point, which .noise and the loop-gain analysis
 need. In the same run noise carried 47,907 fill-in non-zeroes at fast and 87,967 at slow_cold against
-6,281 at tt, and took 49 s and 178 s against 8.5 s. These runs are short, so they are left so.
+6,281 at tt, and took 49 s and 178 s against 8.5 s. On the extracted core the same bench took 608 s at
+fast and 1,541 s at slow_cold.
+
+The ordering comes from the plain Newton solve with which ngspice begins every operating point. On
+these decks it never converges, and gmin stepping follows, but at -40 C its first factorization has
+already ordered the matrix. noise, stability and core_loop now skip that solve and begin with gmin
+stepping (`.option noopiter` in noise, `optran 0 1 1` in benches/fixture/loop_gain.inc). The noise
+deck's operating point at fast then took 11.6 s with 10,297 fill-in non-zeroes against 167.7 s with
+165,578, and the whole noise bench at slow_cold 24.8 s (doc/notes/static-benches-cpu.md).
