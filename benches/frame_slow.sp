@@ -16,8 +16,11 @@ cready ready 0 10f
 * POWER-UP
 * The run starts from a power-up rather than an operating point, because the sequencer's reset
 * holds the bias off and the operating point of the disabled core does not converge. The big
-* capacitors start at mid-supply so that the board's 100 nF needs no 50 us to charge.
-.ic v(vmid_board)={vdd/2} v(vmid)={vdd/2} v(xdut.xport.vref)={vdd/2} v(xdut.xport.bus)={vdd/2} v(out)={vdd/2}
+* capacitors start at mid-supply so that the board's 100 nF needs no 50 us to charge. The reservoir
+* starts at its inner node too, behind the kit's 55 mOhm; started at the outer node alone, it drew
+* 66 pC from the board's capacitor and left vmid 0.66 mV low for the whole run.
+.ic v(vmid_board)={vdd/2} v(vmid)={vdd/2} v(xdut.xport.vref)={vdd/2} v(xdut.xport.xarray.xcres.1)={vdd/2}
++ v(xdut.xport.bus)={vdd/2} v(out)={vdd/2}
 .tran 0.05n {frame_end} 0 0.5n uic
 
 * TOLERANCE

@@ -161,7 +161,8 @@ def slot(mode):
     lines.append(f".param frame_end={clock.time:.1f}n")
     lines.append("* held cells " + " ".join(map(str, held)))
     lines += port_sources(clock, start_at, mode, offsets)
-    lines.append(pwl("vpace_window", "pace_window", pace_window(clock.rising)))
+    # The ready wait is left unpaced: its 4x clock edges set short steps of their own.
+    lines.append(pwl("vpace_window", "pace_window", pace_window(clock.rising[READY_CYCLES:])))
     return lines
 
 

@@ -95,8 +95,19 @@ def test_slot_holds_run_unpaced():
         words = source.split("pwl(")[1].rstrip(")").replace("+", " ").split()
         points = [(float(words[i].rstrip("n")), float(words[i + 1])) for i in range(0, len(words), 2)]
         low = [(a[0], b[0]) for a, b in zip(points, points[1:]) if a[1] == 0.0 and b[1] == 0.0]
-        assert len(low) == 4
-        assert all(stop - start > stimulus.HOLD_NS - 2 * stimulus.PACE_AFTER_NS for start, stop in low)
+        assert len(low) == 5
+        assert all(stop - start > stimulus.HOLD_NS - 2 * stimulus.PACE_AFTER_NS for start, stop in low[1:])
+
+
+def test_slot_ready_wait_runs_unpaced_up_to_the_first_normal_edge():
+    clock_end = 1.0 + stimulus.READY_CYCLES * stimulus.READY_CLOCK_NS
+    for mode in (0, 1):
+        source = next(line for line in stimulus.slot(mode) if line.startswith("vpace_window"))
+        words = source.split("pwl(")[1].rstrip(")").replace("+", " ").split()
+        points = [(float(words[i].rstrip("n")), float(words[i + 1])) for i in range(0, len(words), 2)]
+        assert points[0] == (0.0, 0.0)
+        first_high = next(time for time, level in points if level == 1.0)
+        assert clock_end - stimulus.PACE_BEFORE_NS - 0.5 < first_high < clock_end
 
 
 # MODEL SLOT TIMING

@@ -146,3 +146,60 @@ samples that is about 24 CPU-minutes. offset_sigma over the three samples went f
 because static_run.inc prints the outputs to six digits: the mid-scale read moved from 1.652115 V to
 1.652114 V and its printed value from 1.65212 to 1.65211, one step of 10 uV, which is 0.0113 mV at
 the input. The figure moves in such steps whatever the deck.
+
+## Whole-port decks: tolerances and step control
+
+### Symptom
+
+The frame and slot benches took 437 of the 630 CPU-minutes of the sign-off run of commit a901323, and
+the whole run must come down to 400. Alone at tt on commit 95d5747, slot_fast took 752 s: 27,344
+iterations for 5,501 accepted and 1,248 rejected time points, 594 s of matrix load (21.7 ms an
+iteration) and 110 s of factoring. frame_fast took 55,070 iterations for 9,708 accepted and 2,384
+rejected points.
+
+### Cause
+
+Device evaluation is four fifths of each run, and the iterations follow the time points. The points
+go to the edges. In slot_fast at tt the ready wait's 4x clock (0 to 338 ns) took 6.2 accepted points
+a nanosecond, about 22 a clock edge, and each slot of the frame about 240 (the clock, bus_reset,
+core_hold, both selects and the output's change), against 2 a nanosecond for the pacer alone. Of
+ngspice's step control only the truncation error binds: neither the Newton limit itl4 nor vntol or
+abstol moved the counts.
+
+### What was tried
+
+Each lever ran as the committed deck with one change, from a copy of a `signoff sim` run folder
+through `ngspice -b run.sp` and the bench's post command, one thread a run, beside up to seven other
+simulations, so the iterations compare better than the times. "Ready wait" means the first 330 ns of
+slot_fast at tt alone (the power-up and the 4x clock), a cheaper screen.
+
+| lever | ready wait: iterations, accepted / rejected points | whole run at tt | taken |
+|---|---|---|---|
+| none | 10,565, 2,193 / 301 | | |
+| KLU (`.option klu`) | 700 ns had not run in 20 CPU-minutes, against 9.4 for Sparse; it also refuses the .ic on vmid | | no |
+| vntol 1e-5 or 1e-4, abstol 1e-10 | 10,434, 10,293 and 10,461 | | no |
+| itl4 6 or 20, newtrunc | 10,565 each, unchanged | | no |
+| chgtol 1e-13 | 8,904, 1,610 / 150 | stopped at 437 ns, "timestep too small" on vdd | no |
+| chgtol 3e-14, ready wait unpaced | | stopped at 425 ns, the same | no |
+| trapezoidal integration | 9,112, 1,762 / 89 | error_pct 0.2120 against 0.2226 % | no |
+| reltol 5e-3 from 50 ns to the ready wait's end, ready wait unpaced | 8,192 (reltol 5e-3 throughout) | figures to the sixth digit, 25,327 iterations; stopped at 240 ns at fast and 93 ns at slow_cold on vdd | no |
+| ready wait unpaced | 9,624, 1,951 / 186 | figures to the sixth digit, 26,407 iterations | yes |
+
+In frame_fast at tt trapezoidal integration took 41,056 iterations against 55,070 and moved
+select_delay_ns from 3.722 to 3.678, but at slow_cold it stopped at 804 ns ("timestep too small" on
+vdd), and with xmu 0.45 and 0.4 at 1,000 and 1,029 ns. Replacing the frame's 0.5 ns step limit by the
+pacer of fixture/time_step.inc took 55,686 iterations with the same figures: the edges set the frame's
+steps, not the limit. reltol 2e-3 after the ready wait took 42,882 iterations but moved
+select_delay_ns by 204 ps and reset_width_ns by 190 ps.
+
+Every loosened tolerance that saved more than a few percent stopped on vdd at some corner, at the
+core's bias turn-on in the ready wait or at a select edge. The decks keep gear integration at reltol
+1e-3 from the power-up on.
+
+### Fix
+
+The slot benches' pace window (benches/stimulus.py, slot) starts 2 ns before the first normal clock
+edge, so the ready wait runs unpaced at the 10 ns step limit and its 4x clock edges set its steps.
+slot_fast at tt, with everything else as committed: error_pct 0.22255 %, error_up_pct 0.0362414 %
+against 0.0362424 %, history_pct 0.124123 % and gain 0.886879, each as before, and 26,407 iterations
+against 27,344.
