@@ -1,5 +1,6 @@
 """The model bench: block runs at the corner, the fit, the model's records and one transistor slot run."""
 
+import math
 import os
 import re
 import resource
@@ -62,6 +63,21 @@ def write_slot_stimulus(folder):
         raise MeasureError(f"slot stimulus: {result.stderr.strip() or 'failed'}")
 
 
+def agreement(model_changes, measured):
+    """The model's difference from the transistors on each full-scale change, and the larger one."""
+    differences = {}
+    for name in ("up", "down"):
+        key = f"error_{name}_pct"
+        if key not in model_changes or key not in measured:
+            raise MeasureError(f"no {key} to compare")
+        difference = abs(model_changes[key] - measured[key])
+        if not math.isfinite(difference):
+            raise MeasureError(f"{key} is not a number")
+        differences[f"delta_{name}_pct"] = difference
+    differences["delta_pct"] = max(differences.values())
+    return differences
+
+
 def transistor_changes(folder):
     table = read_table(folder / "slot.txt", ("time", "out", "sel_any", "sel_index", "logic"))
     written = read_samples(folder / "written.txt", 5)
@@ -88,9 +104,7 @@ def main():
     figures = {}
     model_changes = frames.slot_changes(fitted, "fast")
     measured = transistor_changes(folder)
-    figures["delta_pct"] = abs(model_changes["error_pct"] - measured["error_pct"])
-    figures["delta_up_pct"] = abs(model_changes["error_up_pct"] - measured["error_up_pct"])
-    figures["delta_down_pct"] = abs(model_changes["error_down_pct"] - measured["error_down_pct"])
+    figures.update(agreement(model_changes, measured))
     for name, number in model_changes.items():
         figures[f"slot_fast_{name}"] = number
     for name, number in measured.items():

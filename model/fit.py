@@ -75,12 +75,12 @@ def input_capacitance_fit(folder, vmid):
     return np.array(INPUT_LEVELS_V), np.array(values)
 
 
-# the core step deck's sequence: the slot bench's -FS, +FS, +FS, -FS, -FS on the bus
+# the core step deck's sequence from an idle port: the slot bench's cells -FS, +FS, +FS, -FS, -FS
 STEP_LEVELS_V = (-1.17, 1.17, 1.17, -1.17, -1.17)
 
 
 def step_times(folder, mode):
-    """Hold rise of each of the four changes in the core step deck."""
+    """Hold rise of each of the four changes in the core step deck, and the slot length."""
     path = Path(folder) / f"step_{mode}_times.txt"
     times = read_values(path)
     first, window = value(times, "hold_s", path), value(times, "window_s", path)
@@ -88,17 +88,28 @@ def step_times(folder, mode):
 
 
 def step_fit(folder, mode, vmid, core, block):
-    """Slew rates (20 to 80 %) of the full-scale changes, and the delay that puts the model's
-    half-way point where the transistors' is."""
+    """Output at the bus edge after the hold, slew rates (20 to 80 %) of the full-scale changes, and
+    the delay that puts the model's half-way point where the transistors' is."""
     path = Path(folder) / f"step_{mode}.txt"
     table = read_table(path, ("time", "output", "input"))
     time, output = table["time"], table["output"] - vmid
     holds, window = step_times(folder, mode)
+    previous, started = [], []
+    for hold in holds:
+        previous.append(float(np.interp(hold, time, output)))
+        started.append(float(np.interp(hold + block.edge_at_s, time, output)))
+    lows = [index for index, level in enumerate(previous) if level < 0]
+    highs = [index for index, level in enumerate(previous) if level > 0]
+    if not lows or not highs:
+        raise MeasureError(f"{path}: the changes do not start from both ends of the range")
+    core.hold_levels_v = np.array([np.mean([previous[index] for index in group]) for group in (lows, highs)])
+    core.hold_output_v = np.array([np.mean([started[index] for index in group]) for group in (lows, highs)])
+
     rates, halves = {}, {}
     for name, index in (("up", 0), ("down", 2)):
         edge = holds[index] + block.edge_at_s
-        before = float(np.interp(edge - 0.5e-9, time, output))
-        after = float(np.interp(holds[index] + window - 1e-9, time, output))
+        before = started[index]
+        after = float(np.interp(holds[index] + window - 0.5e-9, time, output))
         step = after - before
         if abs(step) < 1.0:
             raise MeasureError(f"{path}: the {name} change moves the output by only {step:.3f} V")
@@ -112,6 +123,8 @@ def step_fit(folder, mode, vmid, core, block):
         rates[name] = 0.6 * abs(step) / (marks[0.8] - marks[0.2])
         halves[name] = (marks[0.5], before, after)
     core.slew_up_v_per_s, core.slew_down_v_per_s = rates["up"], rates["down"]
+
+    # The output starts faster than its slew rate while the hold releases, so the delay can be negative.
     core.delay_s = 0.0
     delays = []
     for name, (half, before, after) in halves.items():
@@ -121,7 +134,7 @@ def step_fit(folder, mode, vmid, core, block):
         if not len(found):
             raise MeasureError(f"model step {name} never reaches half-way")
         delays.append(half - found[0])
-    core.delay_s = max(float(np.mean(delays)), 0.0)
+    core.delay_s = float(np.mean(delays))
     return core
 
 
@@ -133,15 +146,19 @@ def memory_fit(folder, mode, vmid, core, block):
     time, current = table["time"], table["inp_current"]
     drawn = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
     holds, _ = step_times(folder, mode)
-    memory = {}
+    levels, memory = [], {}
     for index, hold in enumerate(holds):
         opening, instant = hold + block.reset_open_s, hold + block.sample_s
         level = float(np.interp(instant, time, table["input"])) - vmid
+        if np.sign(level) != np.sign(STEP_LEVELS_V[index + 1]) or abs(level) < 1.0:
+            raise MeasureError(f"{path}: change {index + 1} reads {level:+.3f} V on the bus")
+        levels.append(level)
         equilibrium = charge(core.input_levels_v, core.input_capacitance_f, level)
         excess = float(np.interp(instant, time, drawn) - np.interp(opening, time, drawn)) - equilibrium
         memory[(STEP_LEVELS_V[index], STEP_LEVELS_V[index + 1])] = excess
     low, high = STEP_LEVELS_V[0], STEP_LEVELS_V[1]
-    core.memory_levels_v = np.array([low, high])
+    core.memory_levels_v = np.array([np.mean([level for level in levels if level < 0]),
+                                     np.mean([level for level in levels if level > 0])])
     core.memory_charge_c = np.array([memory[(low, low)], memory[(low, high)], memory[(high, low)], memory[(high, high)]])
     return core
 
@@ -151,6 +168,7 @@ def core_fit(folder, mode, vmid, input_levels, input_capacitance, block):
     loop_levels, crossover, margin = loop_fit(folder, mode)
     core = Core(transfer_in, transfer_out, loop_levels, crossover, margin, input_levels, input_capacitance,
                 slew_up_v_per_s=1.0, slew_down_v_per_s=1.0, delay_s=0.0,
+                hold_levels_v=np.array([-1.0, 1.0]), hold_output_v=np.array([-1.0, 1.0]),
                 memory_levels_v=np.zeros(2), memory_charge_c=np.zeros(4))
     step_fit(folder, mode, vmid, core, block)
     return memory_fit(folder, mode, vmid, core, block)
@@ -251,12 +269,33 @@ def block_timing(folder, mode):
                        sample_s=timing.select_s + timing.sample_s - hold)
 
 
+CELLS = 32
+STEP_CELLS = 5
+BUS_WIRE_F = 100e-15           # the wire estimate in analog/storage_array.sp
+
+
+def idle_bus_f(folder):
+    """The part of the bus that the core step deck does not draw: the array's wire estimate and the
+    27 cells beyond the deck's five, each as the cell deck measures its bus side."""
+    path = Path(folder) / "cell_scalars.txt"
+    scalars = read_values(path)
+    cell_side = value(scalars, "cbus_node_f", path) - value(scalars, "cbus_bench_f", path)
+    if not 0 < cell_side < 50e-15:
+        raise MeasureError(f"{path}: a cell's bus side of {cell_side * 1e15:.1f} fF")
+    return BUS_WIRE_F + (CELLS - STEP_CELLS) * cell_side
+
+
 def write_block_timing(folder):
-    """The core step deck's hold width and sample edge, from the sequencer and cell runs."""
-    block = block_timing(folder, "fast")
-    lines = ["* slot timing of this corner, written by model/fit.py from sequencer.txt and cell_scalars.txt",
-             f".param hold_width={block.hold_width_s:.4e}",
-             f".param edge_at={block.edge_at_s:.4e}"]
+    """The core step deck's slot edges after the hold's rise, from the sequencer run, and its idle bus."""
+    edges = sequencer_edges(folder)
+    hold = edges["core_hold_rise"]
+    lines = ["* slot edges of this corner after the hold's rise, written by model/fit.py from sequencer.txt",
+             f".param hold_width={edges['core_hold_fall'] - hold:.4e}",
+             f".param reset_at={edges['bus_reset_rise'] - hold:.4e}",
+             f".param reset_end={edges['bus_reset_fall'] - hold:.4e}",
+             f".param select_off={edges['select_fall'] - hold:.4e}",
+             f".param select_on={edges['select_rise'] - hold:.4e}",
+             f".param bus_rest={idle_bus_f(folder):.4e}"]
     (Path(folder) / "model_timing.inc").write_text("\n".join(lines) + "\n")
 
 

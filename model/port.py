@@ -38,7 +38,9 @@ class Core:
     input_capacitance_f: np.ndarray  # in+ of the closed follower
     slew_up_v_per_s: float
     slew_down_v_per_s: float
-    delay_s: float                 # bus edge to the start of the output's move
+    delay_s: float                 # bus edge to the start of the output's move, negative if it starts early
+    hold_levels_v: np.ndarray      # output before the hold, low and high
+    hold_output_v: np.ndarray      # output at the bus edge after the hold, for each
     memory_levels_v: np.ndarray    # previous and new bus level of the changes below
     memory_charge_c: np.ndarray    # in+ charge beyond equilibrium: (low, low), (low, high), (high, low), (high, high)
 
@@ -133,6 +135,14 @@ def static_output(core, bus_v):
     return np.interp(bus_v, core.transfer_in_v, core.transfer_out_v)
 
 
+def held_output(core, output_v):
+    """Output at the bus edge of a read. While the hold opens the loop the output moves part of the way
+    toward vmid, taken as linear in the output before the hold."""
+    low, high = core.hold_levels_v
+    slope = (core.hold_output_v[1] - core.hold_output_v[0]) / (high - low)
+    return core.hold_output_v[0] + slope * (np.asarray(output_v, float) - low)
+
+
 def loop_poles(crossover_hz, margin_deg):
     """Unity-gain frequency and second pole (rad/s) of a loop w_t / (s (1 + s / p2)) with this
     crossover and phase margin."""
@@ -190,7 +200,7 @@ def read_slots(storage, bus, core, timing, samples_v, holds_s=None, instants_s=N
         target = static_output(core, level)
         slot_end = timing.slot_s + holds_s[slot] - timing.select_s
         elapsed = np.array(instants + [slot_end]) - timing.bus_edge_s
-        outputs = settle(core, output, target, elapsed)
+        outputs = settle(core, held_output(core, output), target, elapsed)
         read[:, slot, :] = outputs[:-1].T
         output = outputs[-1]
         previous_bus = level

@@ -4,6 +4,7 @@ Arkod model: driver core static transfer, loop gain and noise across the output 
 .include ../fixture/bias.inc
 .param level=0
 .param slow_level=0
+.csparam logic_supply={vdd_logic}
 
 * CONTROL
 * hold asserted, so in- reaches the core's vmid pin through the hold switch, which is sized as the
@@ -32,7 +33,13 @@ xcore bus out inverting hold hold_b ib1 ib2 ib3 ib4 vdd 0 driver_core
 
 .control
 set num_threads=1
-optran 1 1 1 10n 3u 0
+
+* OPERATING POINT
+* Each point starts with gmin stepping, not with a plain Newton solve, which fails at -40 C and
+* leaves the sparse solver an ordering with about five times the fill-in. The mode and the level
+* are set by alter, so the circuit is ordered once and not reloaded by reset for each case: 54 s
+* against 199 s of CPU at fast, with the same figures (doc/notes/port-model.md).
+optran 0 1 1 10n 3u 0
 set wr_vecnames
 set wr_singlescale
 set modes = ( fast slow )
@@ -45,10 +52,9 @@ let level_index = 1
 let count = 5
 repeat 2
   set m = "$&mode_index"
-  let slow = mode_index - 1
-  alterparam slow_level = $&slow
-  alterparam level = 0
-  reset
+  let mode_level = (mode_index - 1) * logic_supply
+  alter vslow_unit dc = $&mode_level
+  alter vsample dc = 0
 
   * output noise at mid-scale, fast mode
   if mode_index = 1
@@ -56,6 +62,8 @@ repeat 2
     alter @vtest[acmag] = 0
     noise v(out) vsample dec 20 1e3 1e9
     print onoise_total > core_noise.txt
+    alter @vsample[acmag] = 0
+    alter @vtest[acmag] = 1
   end
 
   * static transfer across the range, each point started from the last
@@ -76,8 +84,7 @@ repeat 2
   let count = 5 - 2 * (mode_index - 1)
   while level_index <= count
     set k = "$&level_index"
-    alterparam level = $level_offsets[$k]
-    reset
+    alter vsample dc = $level_offsets[$k]
     ac dec 20 1e3 3e9
     let loop_re = real(-v(out) / v(inverting))
     let loop_im = imag(-v(out) / v(inverting))
