@@ -52,11 +52,15 @@ pytest: deps
 	$(VENV_PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with its own log, which is printed whole when all are done.
+# The drawn core's configuration takes one core beside the port's eight, so that the machine is not
+# shared by sixteen simulations at once in the first quarter hour.
+JOBS_driver_core := 1
 signoff: build
 	mkdir -p build/logs
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.signoff.log 2>&1; echo $$? > build/logs/$$name.signoff.rc ) & \
+	  case $$name in driver_core) jobs="-j $(JOBS_driver_core)";; *) jobs="";; esac; \
+	  ( signoff run $$config $$jobs > build/logs/$$name.signoff.log 2>&1; echo $$? > build/logs/$$name.signoff.rc ) & \
 	done; wait
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/logs/$$name.signoff.log; \

@@ -386,3 +386,54 @@ ngspice one thread each; they are comparisons, not layouts.
      - minor
      - None needed; the cause was not separated by run. The bench's time-out is now 40 minutes.
      - noise at every corner, an estimate from .noise.
+
+Review of the run time and the model
+------------------------------------
+
+Findings on commit 4f1b411 from ngspice's own counts in the port's benches, the model bench at five
+corners and the planted faults. Each is closed by the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The sign-off run of a901323 took 92.8 minutes of CI's 120 on 8 cores and 630 CPU-minutes, and
+       the model bench then added 460 to 864 s a corner. In slot_fast at fast the matrix load took
+       1,087 of 1,442 s at 4.9 iterations an accepted point. The noise bench's operating points at
+       -40 C took 608 and 1,541 s, the offset bench 5,346 s over its 30 samples.
+     - serious
+     - The static benches run their power-up at reltol 1e-4 and the rest at 1e-3, linearity with a
+       10 ns step limit, and noise and the loop-gain sweep start their operating points with gmin
+       stepping (doc/notes/static-benches-cpu.md); the model's core decks start the same way or from
+       a power-up (doc/notes/port-model.md); the slot benches' ready wait runs unpaced. Looser
+       tolerances, trapezoidal integration, KLU and a netlist with joined fingers did not hold the
+       figures or stopped at some corner (doc/notes/benches-cpu-time.md,
+       doc/notes/driver-core-layout.md item 13). The frame and slot benches, three quarters of the
+       run, are still above the budget, which stays open in signoff/pending (ci_wall_time).
+     - The whole CI run's `time` and each bench's CPU at each corner in the README.
+   * - M10
+     - model.delta_pct compared the worse change of each side, so at tt the model's up change of
+       -0.169% against the transistors' +0.032% read as 0.034%; the up change had the wrong sign at
+       tt, slow and slow_cold. Read on each change the row missed at tt (0.201%) and slow (0.316%).
+     - serious
+     - model.delta_pct is the larger of the two changes' differences. The core step deck reads five
+       storage cells from an idle port at the sequencer's edges, so the bus floats from the reset's
+       opening, and the model starts each change from the output at the bus edge after the hold.
+       The row is met at every corner, 0.036 to 0.101% in signoff sim runs (doc/notes/port-model.md,
+       attempt 2).
+     - model_agreement at every corner; tests/test_model.py gives each change a known answer.
+   * - F1
+     - fault_circuit and fault_circuit_model both widened the input stage's bias mirror in
+       bias_generator.sp, four and three times: one slip planted twice.
+     - moderate
+     - fault_circuit_model writes and draws both Miller capacitors 19.9 um square for 24.9 um
+       (tests/faults/miller_side.patch, rebuilt with `make layout`). phase_margin catches it, 43.6 to
+       51.9 deg at the five corners, and it moves the model's crossover from 93 to 135 MHz and its
+       fast-mode slew rates from 347 / 325 to 943 / 850 V/us at tt.
+     - The fault run in CI.

@@ -155,10 +155,11 @@ for it.
 The Python model in model/ follows the read path one effect at a time (model/port.py): the write
 switch's charge left on the cell, the read switch's charge, the charge sharing of the cell with the bus
 and the in+ gate (each a capacitance against its level), the bus reset's remainder, the charge that
-in+ still draws after the reset opens because its pairs come from the previous slot's common mode, the
-follower's static transfer (its offset and its bend at the ends of the range), and slew then two-pole
-settling. The noise figure is an estimate: the core's integrated .noise with the sampled kT/C of the
-cell and of the bus reset added, because ngspice has no periodic noise analysis.
+in+ still draws after the reset opens because its pairs come from the previous slot, the output's move
+toward vmid while the hold opens the loop, the follower's static transfer (its offset and its bend at
+the ends of the range), and slew then two-pole settling. The noise figure is an estimate: the core's
+integrated .noise with the sampled kT/C of the cell and of the bus reset added, because ngspice has no
+periodic noise analysis.
 
 The `model` bench in signoff/arkod.toml is a command (model/bench.py). At each corner it runs six decks
 of benches/model/ through signoff's header and netlist, with the driver core extracted:
@@ -169,46 +170,44 @@ of benches/model/ through signoff's header and netlist, with the driver core ext
 | cell | one storage cell with its shifters at seven levels | Cs against level, write error, read charge, select delay |
 | bus | the storage array without the core | bus capacitance against level, reset remainder |
 | core | core and bias generator as a follower, DC sweep, loop gain at five levels (three in slow mode), .noise | static transfer, crossover and phase margin, noise |
-| core_step | the same with the slot bench's four full-scale changes after holds at the sequencer's timing, and a ramp | slew rates, delay, in+ charge and its memory |
+| core_step | core, bias generator, the array's reservoir and bus reset and five storage cells, read from an idle port in slots of each mode at the sequencer's edges with the slot bench's levels, then a ramp | output at the bus edge after a hold, slew rates, delay, in+ charge and its memory |
 | slot_fast | the read path at the sequencer's timing, cells -FS, +FS, +FS held 1 us, -FS, -FS held 1 us | the transistors' slot error, judged as slot_fast judges it |
 
 It then writes parameters.json in the run folder, runs the model on the slot bench's sequence, and
-prints model.delta_pct, the difference of the model's slot error at 20 ns in fast mode from the
-transistors' at that corner (the model_agreement row, at most 0.2 %). It also runs 1,000 random frames
-a mode from seed 2026, each from an idle port, and the linearity bench's 32 levels.
+prints model.delta_pct, the larger of the two full-scale changes' differences from the transistors'
+slot error at 20 ns in fast mode at that corner (delta_up_pct and delta_down_pct; the model_agreement
+row, at most 0.2 %). It also runs 1,000 random frames a mode from seed 2026, each from an idle port,
+and the linearity bench's 32 levels.
 
-Figures of `signoff sim signoff/arkod.toml model --corner C` on the extracted core, one run a corner,
-five at once with other work on the machine. slow and fast_hot ran on the committed sources. tt, fast
-and slow_cold ran with an earlier benches/model/sequencer.sp (42 fast cycles, loose tolerance up to
-read slot 1), whose edges at tt lie within 0.4 ps of the committed deck's; that deck lost its frame at
-slow and fast_hot (doc/notes/port-model.md).
+Figures of `signoff sim signoff/arkod.toml model --corner C -j 1`, one run a corner on the working tree
+over commit 95d5747 (three to eight ngspice runs at once on the machine):
 
 | figure | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| model slot error at 20 ns, fast mode (%) | 0.194 | 0.524 | 0.326 | 0.140 | 0.355 |
-| transistors, same deck (%) | 0.228 | 0.209 | 0.367 | 0.176 | 0.169 |
-| model_agreement, delta_pct (%, at most 0.2) | 0.034 | **0.315, missed** | 0.040 | 0.036 | 0.185 |
-| up change alone: model / transistors (%) | -0.169 / +0.032 | -0.174 / +0.102 | -0.168 / -0.041 | -0.015 / +0.076 | +0.050 / +0.119 |
-| random frames, fast mode: worst slot / 99th percentile of a slot (%) | 0.196 / 0.165 | 0.516 / 0.224 | 0.330 / 0.275 | 0.139 / 0.129 | 0.350 / 0.196 |
-| random frames, slow mode: worst slot / 99th percentile of a slot (%) | 0.172 / 0.142 | 0.197 / 0.155 | 0.082 / 0.066 | 0.174 / 0.148 | 0.206 / 0.168 |
-| linearity, fast mode (%), beside the linearity bench's | 0.241 / 0.205 | 0.240 / 0.155 | 0.266 / 0.259 | 0.211 / 0.172 | 0.222 / 0.152 |
+| up change: model / transistors (%) | -0.031 / +0.032 | +0.119 / +0.102 | -0.077 / -0.041 | -0.002 / +0.076 | +0.018 / +0.119 |
+| down change: model / transistors (%) | +0.218 / +0.227 | +0.151 / +0.209 | +0.330 / +0.367 | +0.115 / +0.176 | +0.208 / +0.169 |
+| model_agreement, delta_pct (%, at most 0.2) | 0.064 | 0.058 | 0.036 | 0.078 | 0.101 |
+| random frames, fast mode: worst slot / 99th percentile of a slot (%) | 0.220 / 0.178 | 0.150 / 0.103 | 0.335 / 0.274 | 0.116 / 0.092 | 0.209 / 0.156 |
+| random frames, slow mode: worst slot / 99th percentile of a slot (%) | 0.180 / 0.146 | 0.224 / 0.181 | 0.086 / 0.068 | 0.189 / 0.153 | 0.213 / 0.173 |
+| linearity, fast mode (%), beside the linearity bench's | 0.267 / 0.205 | 0.257 / 0.155 | 0.294 / 0.259 | 0.256 / 0.172 | 0.248 / 0.152 |
 | noise estimate (uV) | 185 | 206 | 171 | 158 | 203 |
-| bench CPU (s) | 499 | 460 | 864 | 729 | 476 |
+| bench CPU (s) | 500 | 494 | 516 | 609 | 458 |
 
-The linearity bench's figures are those of the sign-off run of a901323. model_agreement is met at tt,
-fast, slow_cold and fast_hot and missed at slow, where the model puts the down change at 0.524 %
-against the transistors' 0.209 %. At the hot corners the model's in+ memory charge, taken from the
-core step deck with a bus driven through 50 Ohm, is larger than the floating bus of the read path
-shows, and the up change is off by 0.07 to 0.28 % at every corner (doc/notes/port-model.md). The row
-stays in signoff/pending with this one recorded attempt.
+model_agreement is met at every corner, and each change is within 0.1 % but for the up change at
+fast_hot (0.101 %). The linearity bench's figures are those of the sign-off run of a901323. The bench
+takes 458 to 609 s of CPU a corner, over the 400 s aimed at; the sequencer deck is 210 to 302 s of it
+(doc/notes/port-model.md, with each deck's time and the earlier attempt).
 Longer records: `make model_record CORNER=C` runs the bench, then 20,000 frames a mode on its parameters.
 On the parameters of the tt run above (`python3 -m model.record parameters.json --frames 20000`), the
-worst slot of 640,000 was 0.196 % in fast mode and 0.172 % in slow mode, the 99th percentile of a slot
-0.165 % and 0.142 %, and 18.5 % and 6.2 % of slots were over 0.1 %.
-The planted fault fault_circuit_model (tests/faults/tail_ratio.patch, the input stage's tail current
-three times too large) is caught by phase_margin, 45.2 deg at tt; at tt it moves the model's fast-mode
-slew rates from 302 / 267 to 635 / 773 V/us, its slot error from 0.194 to 0.078 % and its slow-mode
-worst slot from 0.172 to 0.236 % (the same signoff sim on a patched copy).
+worst slot of 640,000 was 0.220 % in fast mode and 0.180 % in slow mode, the 99th percentile of a slot
+0.179 % and 0.147 %, and 9.8 % and 6.2 % of slots were over 0.1 %.
+The planted fault fault_circuit_model (tests/faults/miller_side.patch, both Miller capacitors written
+and drawn 19.9 um square for 24.9 um) is caught by phase_margin, 48.0 deg at tt and 43.6 deg at fast
+(`signoff sim ... stability` on a patched copy). At tt it moves the model's crossover at mid-scale from
+93 to 135 MHz and its margin from 66.0 to 49.9 deg, its fast-mode slew rates from 347 / 325 to
+943 / 850 V/us, its down change from 0.218 to 0.199 % (transistors 0.227 to 0.192 %) and its noise
+estimate from 185 to 238 uV (`signoff sim ... model --corner tt -j 1` in a worktree with the patch
+applied and built).
 
 ## Layout of the driver core
 
