@@ -414,9 +414,12 @@ corners and the planted faults. Each is closed by the runs named in the last col
        a power-up (doc/notes/port-model.md); the slot benches' ready wait runs unpaced. Looser
        tolerances, trapezoidal integration, KLU and a netlist with joined fingers did not hold the
        figures or stopped at some corner (doc/notes/benches-cpu-time.md,
-       doc/notes/driver-core-layout.md item 13). The frame and slot benches, three quarters of the
-       run, are still above the budget, which stays open in signoff/pending (ci_wall_time).
-     - The whole CI run's `time` and each bench's CPU at each corner in the README.
+       doc/notes/driver-core-layout.md item 13). The CI run of fd08e6a, with the model bench, took
+       542.8 CPU-minutes and 76.5 minutes on 8 cores, against 630 and 92.8 without it before; the
+       static benches fell from about 200 to 83 CPU-minutes. The frame and slot benches, 399 of the
+       minutes, keep the run above the budget, which stays open in signoff/pending (ci_wall_time).
+     - The whole CI run's `time` and each bench's CPU at each corner in the README (run of
+       fd08e6a).
    * - M10
      - model.delta_pct compared the worse change of each side, so at tt the model's up change of
        -0.169% against the transistors' +0.032% read as 0.034%; the up change had the wrong sign at
@@ -426,7 +429,7 @@ corners and the planted faults. Each is closed by the runs named in the last col
        storage cells from an idle port at the sequencer's edges, so the bus floats from the reset's
        opening, and the model starts each change from the output at the bus edge after the hold.
        The row is met at every corner, 0.036 to 0.101% in signoff sim runs (doc/notes/port-model.md,
-       attempt 2).
+       attempt 2) and the same in the sign-off run of fd08e6a.
      - model_agreement at every corner; tests/test_model.py gives each change a known answer.
    * - F1
      - fault_circuit and fault_circuit_model both widened the input stage's bias mirror in
@@ -434,6 +437,6 @@ corners and the planted faults. Each is closed by the runs named in the last col
      - moderate
      - fault_circuit_model writes and draws both Miller capacitors 19.9 um square for 24.9 um
        (tests/faults/miller_side.patch, rebuilt with `make layout`). phase_margin catches it, 43.6 to
-       51.9 deg at the five corners, and it moves the model's crossover from 93 to 135 MHz and its
+       51.9 deg at the five corners in the sign-off run of fd08e6a, and it moves the model's crossover from 93 to 135 MHz and its
        fast-mode slew rates from 347 / 325 to 943 / 850 V/us at tt.
      - The fault run in CI.

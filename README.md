@@ -45,13 +45,12 @@ Every gate that swings rail to rail uses L = 0.6 um (NMOS) or 0.5 um (PMOS), the
 Each cell gives the schematic's figure, then the extracted core's. Every port bench simulates the
 drawn driver core's extracted netlist (Magic's wiring capacitance with the drawn devices); the other
 blocks are schematics. Schematic: the sign-off run of commit 32d8f5c, with estimated wire loads in the
-driver core (57.5 minutes, alone on the machine). Extracted: the sign-off run of commit a901323 in a
-clean clone (`bash .ci/run` with an empty HOME, exit 0, 92.8 minutes (5,569 s) of wall time on 8 cores,
-SIGNOFF OPEN for signoff/arkod.toml with every unmet row on the pending list, SIGNOFF PASS for
-signoff/driver_core.toml). In its last 40 minutes, while the six frame runs held six cores, up to two
-one-thread ngspice runs of doc/notes/driver-core-layout.md's comparison used the other two. The corners
-are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss,
-3.0 V, -40 C, wcs) and fast_hot (ff, 3.0 V, 125 C, wcs).
+driver core (57.5 minutes, alone on the machine). Extracted: the sign-off run of commit fd08e6a in a
+clean clone (`time bash .ci/run` with an empty HOME, exit 0, 76.5 minutes of wall time and 542.8
+CPU-minutes on 8 cores, SIGNOFF OPEN for signoff/arkod.toml with every failed row on the pending list,
+SIGNOFF PASS for signoff/driver_core.toml), alone on the machine. The corners are tt (3.3 V, 27 C),
+slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss, 3.0 V, -40 C, wcs) and
+fast_hot (ff, 3.0 V, 125 C, wcs).
 
 | row | limit | tt | slow | fast | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -59,17 +58,18 @@ are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs)
 | function_slow, wrong slots | 0 | 0 / 0 | | | | | met (tt only) |
 | supply_fast (mA) | 3.2 | 2.90 / 2.92 | | | | | met (tt only) |
 | supply_slow (mA) | 1.8 | 1.58 / 1.59 | | | | | met (tt only) |
-| slot_error_fast (% FS) | 0.5 | 0.174 / 0.223 | 0.213 / 0.212 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.171 | met |
-| slot_error_slow (% FS) | 0.5 | 0.277 / 0.249 | 0.177 / 0.210 | 0.240 / 0.157 | 0.210 / 0.237 | 0.202 / 0.216 | met |
-| linearity (% FS) | 0.5 | 0.248 / 0.205 | 0.175 / 0.155 | 0.305 / 0.259 | 0.205 / 0.172 | 0.181 / 0.152 | met |
+| slot_error_fast (% FS) | 0.5 | 0.174 / 0.222 | 0.213 / 0.213 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.170 | met |
+| slot_error_slow (% FS) | 0.5 | 0.277 / 0.250 | 0.177 / 0.210 | 0.240 / 0.159 | 0.210 / 0.238 | 0.202 / 0.216 | met |
+| linearity (% FS) | 0.5 | 0.248 / 0.205 | 0.175 / 0.160 | 0.305 / 0.261 | 0.205 / 0.174 | 0.181 / 0.151 | met |
 | gain, stretch | 0.8 to 1.0 | 0.899 / 0.886 | 0.905 / 0.893 | 0.891 / 0.877 | 0.907 / 0.895 | 0.905 / 0.893 | reported |
-| offset_sigma (mV), 30 samples | 4 | 3.77 / 3.27 | | | | | met (tt only) |
+| offset_sigma (mV), 30 samples, mid-scale | 4 | 3.77 / 3.28 | | | | | met (tt only) |
+| offset_sigma_bottom, offset_sigma_top (mV) | 4 | | | | | | not measured yet |
 | phase_margin (deg), nine levels, both modes | 55 | 64.4 / 64.4 | 66.3 / 65.8 | 61.3 / 61.8 | 64.6 / 64.4 | 66.8 / 66.6 | met |
-| enable_settling (ns) | 1000 | 186.5 / 208.5 | 210.5 / 229.5 | 161.5 / 180.5 | 222.5 / 245.5 | 201.5 / 219.5 | met |
-| noise, stretch (uV) | 300 | 210 / 189 | 231 / 212 | 196 / - | 184 / - | 225 / 208 | an estimate from .noise; at fast and slow_cold the bench passed its 10-minute time-out on the extracted core; alone, 174 uV at fast (608 s) and 163 uV at slow_cold (1,541 s), and the time-out is now 40 minutes |
-| slot_error_fast_stretch (% FS) | 0.1 | 0.174 / 0.223 | 0.213 / 0.212 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.171 | missed |
+| enable_settling (ns), bench's source on a bare pin | 1000 | 186.5 / 208.5 | 210.5 / 229.5 | 161.5 / 180.5 | 222.5 / 245.5 | 201.5 / 219.5 | the row's condition now names 20 pF on the pin, not yet in the bench |
+| noise, stretch (uV) | 300 | 210 / 189 | 231 / 212 | 196 / 174 | 184 / 163 | 225 / 208 | an estimate from .noise |
+| slot_error_fast_stretch (% FS) | 0.1 | 0.174 / 0.222 | 0.213 / 0.213 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.170 | missed |
+| model_agreement (%) | 0.2 | - / 0.064 | - / 0.058 | - / 0.036 | - / 0.078 | - / 0.101 | met, extracted |
 | core_phase_margin (deg), signoff/driver_core.toml | 55 | - / 64.4 | - / 65.8 | - / 61.8 | - / 64.4 | - / 66.6 | met, extracted |
-| model_agreement | 0.2 | | | | | | not built |
 | sequencer_bench, sequencer_reset, sequencer_routing, sequencer_slack | | | | | | | not built |
 
 The differences between the two columns larger than a tenth of a row's margin are findings of the
@@ -92,19 +92,24 @@ linearity and the slow-mode slot error fell, and offset_sigma fell with one mism
   the schematic of 32d8f5c: the extracted netlist has one instance a finger, and the kit draws part of
   each instance's mismatch once whatever its area, so more instances average it (review finding D4).
 - On the schematic of 32d8f5c linearity was worst at fast (0.305%), a bow over the whole range, largest
-  at level 12 of 32. On the extracted core it is 0.259% there (review finding D3). The port's linearity
+  at level 12 of 32. On the extracted core it is 0.261% there (review finding D3). The port's linearity
   bench also ran at the five crossings and at sf, 125 C, 3.0 V on the schematic, 0.264% or less
   (doc/crossings.md).
+- The static benches' run-time levers of fd08e6a (doc/notes/static-benches-cpu.md) and the
+  reservoir's inner node started at mid-supply moved the figures from the run of a901323 by about
+  0.005% of full scale at most (linearity at slow, 0.155 to 0.160%, 0.0042% of it the levers'), the
+  30-sample offset_sigma from 3.27 to 3.28 mV, and phase_margin at fast by 0.0013 deg, the largest
+  change of its 18 cases (doc/notes/static-benches-cpu.md).
 - The saturation margin aim before layout (100 mV), missed on the schematic, stands in signoff/pending
   as core_margin_aims; the linearity and offset_sigma aims are met on the extracted core.
 
-Other figures that the benches print, from the run of a901323 on the extracted core (fast mode, worst
+Other figures that the benches print, from the run of fd08e6a on the extracted core (fast mode, worst
 over the frame; the schematic's, from the run of 32d8f5c, in brackets):
 
 | figure | tt | slow | fast | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|---|
-| slot_fast history_pct (% FS) | 0.124 (0.127) | 0.087 (0.078) | 0.157 (0.184) | 0.060 (0.063) | 0.146 (0.137) | below 0.1 |
-| slot_slow history_pct (% FS) | 0.102 (0.115) | 0.110 (0.118) | 0.073 (0.097) | 0.087 (0.093) | 0.113 (0.136) | below 0.1 |
+| slot_fast history_pct (% FS) | 0.127 (0.127) | 0.086 (0.078) | 0.158 (0.184) | 0.060 (0.063) | 0.146 (0.137) | below 0.1 |
+| slot_slow history_pct (% FS) | 0.103 (0.115) | 0.111 (0.118) | 0.072 (0.097) | 0.088 (0.093) | 0.113 (0.136) | below 0.1 |
 | frame gain | 0.884 (0.897) | 0.892 (0.904) | 0.875 (0.889) | 0.893 (0.905) | 0.892 (0.904) | 0.89 or more |
 | frame worst slot error (% FS) | 0.098 (0.118) | 0.087 (0.094) | 0.134 (0.154) | 0.089 (0.105) | 0.074 (0.094) | |
 | select_delay_ns, slot edge to select at its switch | 3.72 (3.72) | 5.99 (5.99) | 2.49 (2.48) | 5.52 (5.55) | 4.18 (4.19) | 6.6 or less |
@@ -122,33 +127,45 @@ commit 32d8f5c in a fresh copy with an empty HOME (0 wrong slots, worst slot 0.1
 
 ![random frame at tt](doc/frame_fast_tt.png)
 
-Time of each bench run in the sign-off run of commit a901323 on the extracted core, in seconds, as
-each deck's `rusage all` prints it, with the schematic's in the run of commit 32d8f5c in the last
-column. This ngspice prints elapsed time and no CPU time; each run is one thread and signoff ran at
-most eight at once on the 8 cores, beside the driver core's configuration in the first 12 minutes
-and the two comparison runs in the last 40, so each figure is about the CPU time that its run kept one
-core busy.
+Time of each bench run in the sign-off run of commit fd08e6a on the extracted core, in seconds, as
+each deck's `rusage all` prints it, beside the sign-off run of commit a901323 in the last column.
+This ngspice prints elapsed time and no CPU time; each run is one thread and signoff ran at most
+eight at once on the 8 cores, beside the driver core's configuration on one more, so each figure is
+about the CPU time that its run kept one core busy. The model bench's figure is CPU time, the
+command's and its ngspice runs' (model.cpu_s, from getrusage).
 
-| bench | tt | slow | fast | slow_cold | fast_hot | all corners | schematic, all corners |
+| bench | tt | slow | fast | slow_cold | fast_hot | all corners | a901323, all corners |
 |---|---|---|---|---|---|---|---|
-| frame_fast | 2,428 | 2,350 | 2,383 | 2,466 | 2,216 | 11,843 | 7,232 |
-| frame_slow | 2,825 | | | | | 2,825 | 1,741 |
-| slot_fast | 1,114 | 1,118 | 1,164 | 1,177 | 1,054 | 5,627 | 3,767 |
-| slot_slow | 1,222 | 1,204 | 1,295 | 1,187 | 1,017 | 5,925 | 4,261 |
-| linearity | 663 | 562 | 757 | 693 | 638 | 3,313 | 2,346 |
-| offset, each of 30 samples | 113 to 214, 5,346 in all | | | | | 5,346 | 2,902 |
-| stability | 121 | 89 | 296 | 220 | 115 | 841 | 83 |
-| startup | 220 | 217 | 231 | 246 | 199 | 1,113 | 656 |
-| noise | 45 | 31 | over 600 | over 600 | 39 | | 273 |
+| frame_fast | 2,054 | 1,981 | 2,085 | 2,117 | 1,852 | 10,089 | 11,843 |
+| frame_slow | 2,391 | | | | | 2,391 | 2,825 |
+| slot_fast | 1,093 | 1,038 | 1,137 | 1,132 | 975 | 5,374 | 5,627 |
+| slot_slow | 1,229 | 1,240 | 1,311 | 1,178 | 1,097 | 6,055 | 5,925 |
+| linearity | 346 | 306 | 389 | 344 | 296 | 1,680 | 3,313 |
+| offset, each of 30 samples at tt | 55 to 73 | | | | | 1,907 | 5,346 |
+| stability | 81 | 62 | 68 | 82 | 54 | 346 | 841 |
+| startup | 192 | 187 | 215 | 217 | 182 | 994 | 1,113 |
+| noise | 14 | 12 | 14 | 23 | 12 | 74 | over 1,315, two corners past the time-out |
+| model (CPU) | 613 | 622 | 682 | 737 | 576 | 3,229 | not in that run |
+| core_loop, signoff/driver_core.toml | 93 | 77 | 90 | 104 | 53 | 415 | |
+| fault_circuit_model: stability | 131 | 54 | 77 | 77 | 74 | 414 | |
+| fault_circuit: core_loop, signoff/driver_core.toml | 89 | 74 | 191 | 174 | 55 | 584 | |
 
-The whole run took 630 minutes of CPU (`time` of `.ci/run`) in 92.8 minutes of wall time, over the 90
-minutes that it must fit in (signoff/pending, ci_wall_time). The frame benches started last, after 52
-minutes, and took the remaining 41. signoff/driver_core.toml took 12 minutes beside it: DRC, LVS and
-extraction in 18 s, core_loop at five corners, then its two faults.
+The whole run took 542.8 CPU-minutes (`time` of `.ci/run`: user 541.8, sys 0.9) in 76.5 minutes of
+wall time, against 630 and 92.8 for a901323 without the model bench. That is over the 400
+CPU-minutes and 60 minutes aimed at, and over the plan's 450 and 70 for the whole run with the
+sequencer's flow; it stays in signoff/pending as ci_wall_time, with the attempts. The frame and slot
+benches took 399 minutes by the table, the model 54, the static benches 83, core_loop 7 and
+the two faults' runs 17. The table sums to 559
+minutes, more than `time`'s 543, since each figure is elapsed time and runs now and then waited for
+a core. signoff starts the rows in the lock's order, so frame_fast and frame_slow began 32 to 34
+minutes into the run and ran 34 to 40 minutes to its end. signoff/driver_core.toml ran on one core
+beside it for 21 minutes: DRC in 195 s, extraction and LVS in 6 s, core_loop at five corners, then
+its two faults.
 
 Every transient bench starts from a power-up with `uic` and runs as fast at -40 C as at 27 C
-(doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point, and at -40 C they pay
-for it.
+(doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point; they start it with gmin
+stepping, since ngspice's plain first solve leaves the sparse solver a costly ordering at -40 C
+(doc/notes/static-benches-cpu.md).
 
 ## Port model
 
@@ -179,8 +196,9 @@ slot error at 20 ns in fast mode at that corner (delta_up_pct and delta_down_pct
 row, at most 0.2 %). It also runs 1,000 random frames a mode from seed 2026, each from an idle port,
 and the linearity bench's 32 levels.
 
-Figures of `signoff sim signoff/arkod.toml model --corner C -j 1`, one run a corner on the working tree
-over commit 95d5747 (three to eight ngspice runs at once on the machine):
+Figures of the model bench in the sign-off run of commit fd08e6a (the README's Results), the same to
+the digits shown as `signoff sim signoff/arkod.toml model --corner C -j 1` gave, one run a corner,
+on the working tree over commit 95d5747 before that commit:
 
 | figure | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -189,21 +207,23 @@ over commit 95d5747 (three to eight ngspice runs at once on the machine):
 | model_agreement, delta_pct (%, at most 0.2) | 0.064 | 0.058 | 0.036 | 0.078 | 0.101 |
 | random frames, fast mode: worst slot / 99th percentile of a slot (%) | 0.220 / 0.178 | 0.150 / 0.103 | 0.335 / 0.274 | 0.116 / 0.092 | 0.209 / 0.156 |
 | random frames, slow mode: worst slot / 99th percentile of a slot (%) | 0.180 / 0.146 | 0.224 / 0.181 | 0.086 / 0.068 | 0.189 / 0.153 | 0.213 / 0.173 |
-| linearity, fast mode (%), beside the linearity bench's | 0.267 / 0.205 | 0.257 / 0.155 | 0.294 / 0.259 | 0.256 / 0.172 | 0.248 / 0.152 |
+| linearity, fast mode (%), beside the linearity bench's | 0.267 / 0.205 | 0.257 / 0.160 | 0.294 / 0.261 | 0.256 / 0.174 | 0.248 / 0.151 |
 | noise estimate (uV) | 185 | 206 | 171 | 158 | 203 |
-| bench CPU (s) | 500 | 494 | 516 | 609 | 458 |
+| bench CPU (s), model.cpu_s, eight runs at once | 613 | 622 | 682 | 737 | 576 |
+| bench CPU (s), signoff sim runs over 95d5747 | 500 | 494 | 516 | 609 | 458 |
 
 model_agreement is met at every corner, and each change is within 0.1 % but for the up change at
-fast_hot (0.101 %). The linearity bench's figures are those of the sign-off run of a901323. The bench
-takes 458 to 609 s of CPU a corner, over the 400 s aimed at; the sequencer deck is 210 to 302 s of it
-(doc/notes/port-model.md, with each deck's time and the earlier attempt).
+fast_hot (0.101 %). The linearity bench's figures are those of the same run. The bench took 576 to
+737 s of CPU a corner there, and 458 to 609 s in the runs of its own, over the 400 s aimed at; the
+sequencer deck is 210 to 302 s of it (doc/notes/port-model.md, with each deck's time and the earlier
+attempt).
 Longer records: `make model_record CORNER=C` runs the bench, then 20,000 frames a mode on its parameters.
 On the parameters of the tt run above (`python3 -m model.record parameters.json --frames 20000`), the
 worst slot of 640,000 was 0.220 % in fast mode and 0.180 % in slow mode, the 99th percentile of a slot
 0.179 % and 0.147 %, and 9.8 % and 6.2 % of slots were over 0.1 %.
 The planted fault fault_circuit_model (tests/faults/miller_side.patch, both Miller capacitors written
-and drawn 19.9 um square for 24.9 um) is caught by phase_margin, 48.0 deg at tt and 43.6 deg at fast
-(`signoff sim ... stability` on a patched copy). At tt it moves the model's crossover at mid-scale from
+and drawn 19.9 um square for 24.9 um) is caught by phase_margin in the sign-off run of fd08e6a:
+48.0, 50.6, 43.6, 47.9 and 51.9 deg at tt, slow, fast, slow_cold and fast_hot against 55. At tt it moves the model's crossover at mid-scale from
 93 to 135 MHz and its margin from 66.0 to 49.9 deg, its fast-mode slew rates from 347 / 325 to
 943 / 850 V/us, its down change from 0.218 to 0.199 % (transistors 0.227 to 0.192 %) and its noise
 estimate from 185 to 238 uV (`signoff sim ... model --corner tt -j 1` in a worktree with the patch
@@ -239,9 +259,13 @@ The project needs the machine's ngspice, Yosys, Magic and IHP SG13G2 kit under `
 Two commands do all the set-up on a fresh machine and run the work:
 
 ```
-bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (about 93 minutes on 8 cores)
-make frame            # installs the Python packages, builds, then a random frame on transistors at typical (about 21 minutes), PNG in build/
+bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (76.5 minutes, 543 CPU-minutes on 8 cores, run of fd08e6a)
+make frame            # installs the Python packages, builds, then a random frame on transistors at typical (about 28 minutes), PNG in build/
 ```
+
+`make frame` is `signoff sim signoff/arkod.toml frame_fast --corner tt` and a plot. That run took
+1,622 s in a run of its own on commit 95d5747, and frame_fast at tt took 2,054 s in the sign-off run of fd08e6a
+beside seven other runs; the set-up and build before the benches took 36 s in that run.
 
 Runs outside CI, each writing under build/:
 
@@ -251,7 +275,7 @@ Runs outside CI, each writing under build/:
 | `make layout-png` | doc/driver_core_layout.png from that GDS | seconds |
 | `make block BENCH=core_loop CORNER=fast` | one block bench of benches/blocks/ at one corner or crossing, on the core's schematic | seconds to 35 minutes |
 | `make crossings` | every block bench at the five crossings of doc/crossings.md, then the port's linearity bench at those and at sf_hot, table in build/crossings/figures.md | about 85 minutes with 4 jobs |
-| `make offset100` | the offset bench on 100 mismatch samples at tt, sigma with its 95% interval | about 40 minutes with 4 jobs |
+| `make offset100` | the offset bench on 100 mismatch samples at tt, sigma with its 95% interval | 47 to 69 s a sample on one core (not run since the bench's tolerance changed) |
 | `make mismatch_frame` | a random frame in fast mode on 10 mismatch samples at tt, with their seeds | about 85 minutes with 4 jobs |
 | `make model_record CORNER=tt` | the model bench at one corner, then 20,000 random frames a mode on its parameters | about 10 minutes |
 

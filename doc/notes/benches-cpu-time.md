@@ -203,3 +203,13 @@ edge, so the ready wait runs unpaced at the 10 ns step limit and its 4x clock ed
 slot_fast at tt, with everything else as committed: error_pct 0.22255 %, error_up_pct 0.0362414 %
 against 0.0362424 %, history_pct 0.124123 % and gain 0.886879, each as before, and 26,407 iterations
 against 27,344.
+
+### In the whole run
+
+The sign-off run of commit fd08e6a (`time bash .ci/run` in a clean clone, 8 cores, alone on the
+machine) took 542.8 CPU-minutes and 76.5 minutes of wall time. Its whole-port runs, eight at once,
+took 975 to 1,137 s for slot_fast, 1,097 to 1,311 s for slot_slow and 1,852 to 2,117 s for
+frame_fast, frame_slow 2,391 s: 399 CPU-minutes, against 437 in the run of a901323. That is still
+over the 400 CPU-minutes for the whole run by itself, and ci_wall_time stays in signoff/pending with
+the attempts of this note, doc/notes/static-benches-cpu.md and doc/notes/driver-core-layout.md
+item 13.

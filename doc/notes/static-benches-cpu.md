@@ -204,3 +204,7 @@ Against the sign-off run of a901323 (about 200 CPU minutes without core_loop, no
 slow_cold cut off at 10 minutes), these benches with core_loop now take about 77 CPU minutes over the
 five corners, measured with two runs at once: linearity 1,309 s, offset 1,704 s, noise 68 s,
 stability 306 s, core_loop 323 s and startup 905 s.
+
+In the sign-off run of commit fd08e6a, eight runs at once on 8 cores, the same benches took linearity
+1,680 s, offset 1,907 s, noise 74 s, stability 346 s, core_loop 415 s and startup 994 s over the
+five corners, about 90 CPU-minutes, with every figure as in the table above (README, Results).
