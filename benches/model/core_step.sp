@@ -69,7 +69,8 @@ xshift_sel2 sel_l2 sel2 sel_b2 vdd vdd_logic 0 level_shifter
 xshift_sel3 sel_l3 sel3 sel_b3 vdd vdd_logic 0 level_shifter
 xshift_sel4 sel_l4 sel4 sel_b4 vdd vdd_logic 0 level_shifter
 xshift_track track_l track track_b vdd vdd_logic 0 level_shifter_strong
-cwire_reset reset 0 5f                             $ the array's wire estimates
+cwire_reset reset 0 5f                             $ the array's wire estimates, Cw_reset to Cw_track_b;
+* tests/test_model_deck.py holds these copies and the ones below equal to analog/storage_array.sp
 cwire_reset_b reset_b 0 5f
 cwire_sel0 sel0 0 3f
 cwire_sel_b0 sel_b0 0 3f
@@ -88,10 +89,10 @@ cwire_track_b track_b 0 100f
 * The array's reservoir and bus reset, five storage cells written with the slot bench's levels, and
 * the bus's wire with the other 27 cells as one capacitor (bus_rest). After slot 4 the last cell is
 * written again while it is read, which ramps the bus for the in+ capacitance.
-xreservoir vref 0 cap_cmim w=163.3u l=163.3u
-xdamp vref vmid 0 rppd w=20u l=0.58u b=0
-xreset_n bus reset vref 0 sg13_hv_nmos w=12u l=0.6u ng=4
-xreset_p bus reset_b vref vdd sg13_hv_pmos w=24u l=0.5u ng=4
+xreservoir vref 0 cap_cmim w=163.3u l=163.3u              $ XCres of analog/storage_array.sp, 40 pF
+xdamp vref vmid 0 rppd w=20u l=0.58u b=0                $ XRdamp, 11 Ohm against the bond wire
+xreset_n bus reset vref 0 sg13_hv_nmos w=12u l=0.6u ng=4   $ XRSN, under 460 Ohm over the bus range
+xreset_p bus reset_b vref vdd sg13_hv_pmos w=24u l=0.5u ng=4 $ XRSP, pairs with XRSN
 cbus_rest bus 0 {bus_rest}
 xcell0 in0 bus sel0 sel_b0 track track_b vdd 0 storage_cell
 xcell1 in1 bus sel1 sel_b1 track track_b vdd 0 storage_cell
@@ -102,7 +103,7 @@ xcell4 in4 bus sel4 sel_b4 track track_b vdd 0 storage_cell
 vlow low board_mid pwl(0 0 20n 0 20.2n {-full})
 vhigh_level high_level board_mid pwl(0 0 20n 0 20.2n {full})
 vramp ramp_source board_mid pwl(0 0 20n 0 20.2n {-full} {t_ramp+5n} {-full} {t_ramp+10n} {ramp_low} {t_ramp+10n+ramp} {ramp_high})
-rin0 low in0 500
+rin0 low in0 500                                   $ each cell's source resistance in the port's benches (benches/stimulus.py)
 rin1 high_level in1 500
 rin2 high_level in2 500
 rin3 low in3 500
