@@ -21,6 +21,7 @@ include mk/mismatch.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/wells.mk
 
 # BUILD
 build: sequencer layout

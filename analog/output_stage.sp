@@ -38,9 +38,10 @@ xpull_off_p gate_p bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u  $ pull-off, small a
 xpull_off_n gate_n bias_off vss vss sg13_hv_nmos w=1u l=0.6u  $ pull-off, small at the rated length
 
 * MILLER COMPENSATION
-* 0.93 pF each into the cascode sources, 24.9 um square (the generator's sides reach 30 um). The top
-* plate, the first terminal, is on the cascode source and the bottom plate on out, so that the bottom
-* plate's capacitance to the substrate loads the output and not the folding nodes.
-xmiller_n comp_n out cap_cmim w=24.9u l=24.9u
-xmiller_p comp_p out cap_cmim w=24.9u l=24.9u                $ matched to xmiller_n
+* 1.0 pF each into the cascode sources, 25.8 um square (the generator's sides reach 30 um), for the
+* margin that the longer mirrors took (doc/notes/core-offset.md). The top plate, the first terminal, is
+* on the cascode source and the bottom plate on out, so that the bottom plate's capacitance to the
+* substrate loads the output and not the folding nodes.
+xmiller_n comp_n out cap_cmim w=25.8u l=25.8u
+xmiller_p comp_p out cap_cmim w=25.8u l=25.8u                $ matched to xmiller_n
 .ends output_stage

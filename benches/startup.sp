@@ -21,20 +21,21 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 
 .tran 1n {startup_end} 0 5n uic
 .control
 set num_threads=1
-save v(enable_l) v(slow_l) v(vdd_logic) i(vsupply) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
+save v(enable_l) v(slow_l) v(vdd_logic) v(iref) i(vsupply) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
 run
 rusage all
 let enable_in = v(enable_l)
 let slow_in = v(slow_l)
 let logic = v(vdd_logic)
+let pin = v(iref)
 let supply_current = -i(vsupply)
 let bias1 = i(vsense1)
 let bias2 = i(vsense2)
 let bias3 = i(vsense3)
 let bias4 = i(vsense4)
-linearize enable_in slow_in logic supply_current bias1 bias2 bias3 bias4
+linearize enable_in slow_in logic pin supply_current bias1 bias2 bias3 bias4
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt enable_in slow_in logic supply_current bias1 bias2 bias3 bias4
+wrdata startup.txt enable_in slow_in logic pin supply_current bias1 bias2 bias3 bias4
 .endc
 .end

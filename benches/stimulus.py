@@ -286,12 +286,14 @@ def read_header(slots, end, offsets):
     return lines
 
 
-OFFSET_LEVELS = {0: -1.0, 1: 1.0, 2: 0.0}
+# Two levels in each outer third, where one input pair conducts alone, then the mid-scale reading
+# after its gain pair, last and held 300 ns as before.
+OFFSET_LEVELS = [-1.25, -0.6, 0.6, 1.25, -1.0, 1.0, 0.0]
 
 
 def offset():
-    offsets = [OFFSET_LEVELS.get(cell, 0.0) for cell in range(CELLS)]
-    events, slots, end = read_sequence([0, 1, 2], hold_last=300.0)
+    offsets = OFFSET_LEVELS + [0.0] * (CELLS - len(OFFSET_LEVELS))
+    events, slots, end = read_sequence(range(len(OFFSET_LEVELS)), hold_last=300.0)
     lines = read_header(slots, end, offsets)
     lines += static_sources(events, offsets)
     return lines

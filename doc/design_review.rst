@@ -387,11 +387,13 @@ ngspice one thread each; they are comparisons, not layouts.
      - None needed; the cause was not separated by run. The bench's time-out is now 40 minutes.
      - noise at every corner, an estimate from .noise.
 
-Review of the run time and the model
-------------------------------------
+Review of the drawn core and the model
+--------------------------------------
 
 Findings on commit 4f1b411 from ngspice's own counts in the port's benches, the model bench at five
-corners and the planted faults. Each is closed by the runs named in the last column.
+corners, the planted faults, a follower of the core's schematic over 30 mismatch draws at nine levels,
+and the port's benches with 20 pF on the reference pin and with the n-well junction added. Each is
+closed by the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -440,3 +442,50 @@ corners and the planted faults. Each is closed by the runs named in the last col
        51.9 deg at the five corners in the sign-off run of fd08e6a, and it moves the model's crossover from 93 to 135 MHz and its
        fast-mode slew rates from 347 / 325 to 943 / 850 V/us at tt.
      - The fault run in CI.
+   * - O1
+     - offset_sigma was read at mid-scale, where both input pairs conduct and average their offsets.
+       The offset bench with two levels in each outer third (-1.25 and -0.6 V, +0.6 and +1.25 V from
+       vmid) on the extracted core of 80a03a2 gave 3.29 mV at mid-scale, 4.32 mV at the bottom and
+       4.18 mV at the top over seeds 1 to 30 at tt, against 4 mV.
+     - serious
+     - The locked rows offset_sigma_bottom and offset_sigma_top take the line through the two held
+       samples of each outer third, at the written zero, over its slope. The bottom mirror's Vth
+       mismatch dominated at the bottom and the two mirrors shared the top, so the top mirror went
+       to L 0.85 um (seven units of 14.9 um a side) and the bottom mirror to L 1.9 um (five units of
+       20.3 um, three fingers each), at the same W/L, with their replicas, the cascode bias device at
+       0.57/1.9 um and both Miller capacitors at 1.0 pF for the margin. On the extracted core the
+       figures are 2.25, 2.87 and 2.83 mV, and phase_margin at fast fell from 61.8 to 57.8 deg
+       (doc/notes/core-offset.md, fifth iteration, with every attempt).
+     - offset_sigma, offset_sigma_bottom and offset_sigma_top at tt; `make offset100` (README).
+   * - E1
+     - While disabled the generator pulled the reference pin to 0.2 V, so on enable the bench's 10 uA
+       alone lifted it to the stack, 0.15 us for each pF. With 20 pF on the pin the startup bench at
+       slow_cold gave 4,963 ns against 1,000 ns.
+     - serious
+     - The stack conducts in both modes and while disabled. Each output is its cascode on the pin over
+       a mirror in two halves, with the enable switch under the cascode and the mode switch on the
+       second half, so the pin moves by less than 0.2 mV on any edge. Switching the cascode gates and
+       keeping the parallel half stack for slow mode was tried first and failed the mode changes, 1.8
+       to 2.4 us, since halving the stack's current moved the pin by 0.18 V
+       (doc/notes/bias-reference-pin.md). Every port bench carries 20 pF on the pin
+       (benches/fixture/board.inc). enable_settling is 148.5 to 207.5 ns over the five corners in
+       signoff sim runs, and the bias lines carry 0.2 to 0.4 nA while disabled.
+     - enable_settling at every corner, with 20 pF on the pin.
+   * - W1
+     - The P pair's eleven n-wells on tail_p (488 um2, 309 um of edge) carry no capacitance in the
+       extracted netlist, 10.5 fF on tail_p where the kit's junction gives 125 to 165 fF.
+     - moderate
+     - signoff's match refuses an own extraction with the kit's ddnwpsub junction, so the item stays
+       open as a 'tool:' row (well_junction in signoff/pending). `make wells` stands in: it measures
+       each well from the GDS (layout/wells.py), adds one ddnwpsub a well to Magic's netlist and runs
+       slot_fast at fast and slot_slow at slow_cold on it. On 80a03a2 the junction moved slot_fast at
+       fast from 0.368 to 0.373% and slot_slow at tt from 0.250 to 0.116% (doc/notes/pair-well-junction.md).
+     - `make wells`, outside CI (README).
+   * - D7
+     - The extraction gives each finger an instance of its own, and the kit draws its dl and dw once
+       an instance, so the extracted core's offset is lower than its schematic's with no change in the
+       drawing.
+     - minor
+     - No fix: the drawn fingers are the devices and the sign-off simulates them. The README gives the
+       offset bench on the schematic and on the extracted core side by side, each with its run.
+     - The offset bench on both netlists at tt (README).

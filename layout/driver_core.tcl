@@ -258,8 +258,8 @@ set rows(1) [list \
 
 # summing stage, NMOS: the bottom mirror interdigitated (L R L R ...) with its replicas beside it,
 # then its cascodes interdigitated with their replica stacks, then the floating NMOS and its replica
-set bottom_l {12.8 1.2 2 fold_p_left gate_bottom vss vss}
-set bottom_r {12.8 1.2 2 fold_p_right gate_bottom vss vss}
+set bottom_l {20.3 1.9 3 fold_p_left gate_bottom vss vss}
+set bottom_r {20.3 1.9 3 fold_p_right gate_bottom vss vss}
 set casc_l {50 0.45 8 gate_bottom cascode_n fold_p_left vss}
 set casc_r {50 0.45 8 gate_n cascode_n fold_p_right vss}
 set rows(2) {}
@@ -267,36 +267,36 @@ for {set i 1} {$i <= 5} {incr i} {
     lappend rows(2) [concat mos xbottom_left_$i $N $bottom_l] [concat mos xbottom_right_$i $N $bottom_r]
 }
 lappend rows(2) \
-    [list mos xstack_n_mirror $N 2.462 1.2 1 stack_n stack_n vss vss] \
-    [list mos xsink_float $N 3.692 1.2 1 float_p stack_n vss vss]
+    [list mos xstack_n_mirror $N 3.904 1.9 1 stack_n stack_n vss vss] \
+    [list mos xsink_float $N 5.856 1.9 1 float_p stack_n vss vss]
 for {set i 1} {$i <= 5} {incr i} {
     lappend rows(2) [concat mos xbottom_cascode_left_$i $N $casc_l] [concat mos xbottom_cascode_right_$i $N $casc_r]
 }
 lappend rows(2) \
     [list mos xbias_cascode_n $N 6.25 0.45 1 cascode_n cascode_n bias_n_mid vss] \
-    [list mos xbias_mirror_n $N 0.37 1.2 1 bias_n_mid cascode_n vss vss] \
+    [list mos xbias_mirror_n $N 0.57 1.9 1 bias_n_mid cascode_n vss vss] \
     [list mos xsink_cascode $N 6.25 0.45 1 cascode_p cascode_n sink_mid vss] \
-    [list mos xsink_mirror $N 0.37 1.2 1 sink_mid cascode_n vss vss] \
+    [list mos xsink_mirror $N 0.57 1.9 1 sink_mid cascode_n vss vss] \
     [list mos xfloat_n $N 52.5 0.45 7 gate_top float_n gate_bottom vss] \
     [list mos xstack_n_float $N 2 0.45 1 float_n float_n stack_n vss]
 
 # summing stage, PMOS: the top mirror interdigitated with its replica, the cascodes LRRL LRRL with
 # their bias stack, the floating PMOS with its replica, and the bias diodes
-set top_l {10.5 0.6 2 fold_n_left gate_top vdd vdd}
-set top_r {10.5 0.6 2 fold_n_right gate_top vdd vdd}
+set top_l {14.9 0.85 2 fold_n_left gate_top vdd vdd}
+set top_r {14.9 0.85 2 fold_n_right gate_top vdd vdd}
 set tcasc_l {25 0.4 5 gate_top cascode_p fold_n_left vdd}
 set tcasc_r {25 0.4 5 gate_p cascode_p fold_n_right vdd}
 set rows(3) {}
 for {set i 1} {$i <= 7} {incr i} {
     lappend rows(3) [concat mos xtop_left_$i $P $top_l] [concat mos xtop_right_$i $P $top_r]
 }
-lappend rows(3) [list mos xstack_p_mirror $P 2.827 0.6 1 stack_p stack_p vdd vdd]
+lappend rows(3) [list mos xstack_p_mirror $P 4.012 0.85 1 stack_p stack_p vdd vdd]
 foreach {i side} {1 l 1 r 2 r 2 l 3 l 3 r 4 r 4 l} {
     lappend rows(3) [concat mos xtop_cascode_${side}_$i $P [set tcasc_$side]]
 }
 lappend rows(3) \
     [list mos xbias_cascode_p $P 2.5 0.4 1 cascode_p cascode_p bias_p_mid vdd] \
-    [list mos xbias_mirror_p $P 0.42 0.6 1 bias_p_mid cascode_p vdd vdd] \
+    [list mos xbias_mirror_p $P 0.596 0.85 1 bias_p_mid cascode_p vdd vdd] \
     [list mos xfloat_p $P 70 0.4 10 gate_bottom float_p gate_top vdd] \
     [list mos xstack_p_float $P 4 0.4 1 float_p float_p stack_p vdd] \
     [list mos xdiode_float $P 7.5 1 1 ib2 ib2 vdd vdd] \
@@ -340,8 +340,8 @@ set rows(6) [list \
 # capacitors: the two Miller capacitors side by side, bottom plates on out, so that their plate
 # capacitance loads the output and not the cascode sources; the switch reference's capacitor
 set rows(7) [list \
-    [list cap xmiller_n 24.9 24.9 fold_n_right out] \
-    [list cap xmiller_p 24.9 24.9 fold_p_right out] \
+    [list cap xmiller_n 25.8 25.8 fold_n_right out] \
+    [list cap xmiller_p 25.8 25.8 fold_p_right out] \
     [list cap xreference_cap 20 20 reference vss] ]
 set nrows 8
 

@@ -166,13 +166,24 @@ def statistics(values):
     return {"count": count, "mean": mean, "sigma": sigma, "sigma_low": low, "sigma_high": high}
 
 
+OFFSET_LEVELS = (("input_mv", ""), ("input_bottom_mv", "bottom_"), ("input_top_mv", "top_"))
+
+
 def offset_figures(samples):
-    """Input-referred offset over the samples [(seed, {'input_mv': value})], in mV."""
-    found = statistics([figures["input_mv"] for _, figures in samples])
-    return {"count": found["count"], "mean_mv": found["mean"], "sigma_mv": found["sigma"],
-            f"sigma_low{CONFIDENCE * 100:.0f}_mv": found["sigma_low"],
-            f"sigma_high{CONFIDENCE * 100:.0f}_mv": found["sigma_high"],
-            "seed_first": samples[0][0], "seed_last": samples[-1][0]}
+    """Input-referred offset over the samples [(seed, {'input_mv': value, ...})], in mV: mid-scale, and
+    the bottom and top thirds where the samples hold them."""
+    figures = {"count": len(samples)}
+    for name, prefix in OFFSET_LEVELS:
+        if name not in samples[0][1]:
+            if name == "input_mv":
+                raise MeasureError("the samples hold no mid-scale offset (input_mv)")
+            continue
+        found = statistics([one[name] for _, one in samples])
+        figures |= {f"{prefix}mean_mv": found["mean"], f"{prefix}sigma_mv": found["sigma"],
+                    f"{prefix}sigma_low{CONFIDENCE * 100:.0f}_mv": found["sigma_low"],
+                    f"{prefix}sigma_high{CONFIDENCE * 100:.0f}_mv": found["sigma_high"]}
+    figures |= {"seed_first": samples[0][0], "seed_last": samples[-1][0]}
+    return figures
 
 
 def frame_figures(samples):
@@ -202,7 +213,7 @@ def frame_figures(samples):
 
 
 KINDS = {
-    "offset": ("offset", ("input_mv",), offset_figures),
+    "offset": ("offset", ("input_mv", "input_bottom_mv", "input_top_mv"), offset_figures),
     "frame": ("frame_fast", ("wrong_slots", "worst_error_pct", "gain"), frame_figures),
 }
 

@@ -76,6 +76,28 @@ def test_offset_sign_and_scale_are_kept(tmp_path):
     assert figures["sigma_mv"] == pytest.approx(2.0)
 
 
+def test_offset_of_each_third_has_its_own_statistics(tmp_path):
+    posts = [(1, "input_mv = 1\ninput_bottom_mv = -2\ninput_top_mv = 10\n"),
+             (2, "input_mv = 2\ninput_bottom_mv = -4\ninput_top_mv = 10.5\n"),
+             (3, "input_mv = 3\ninput_bottom_mv = -6\ninput_top_mv = 11\n")]
+    write_run(tmp_path, "offset", posts)
+    figures = offset_figures(read_run(tmp_path, "offset", 3, ("input_mv", "input_bottom_mv", "input_top_mv")))
+    assert figures["sigma_mv"] == pytest.approx(1.0)
+    assert figures["bottom_mean_mv"] == pytest.approx(-4.0)
+    assert figures["bottom_sigma_mv"] == pytest.approx(2.0)
+    assert figures["top_mean_mv"] == pytest.approx(10.5)
+    assert figures["top_sigma_mv"] == pytest.approx(0.5)
+    low, high = sigma_interval(2.0, 3)
+    assert (figures["bottom_sigma_low95_mv"], figures["bottom_sigma_high95_mv"]) == pytest.approx((low, high))
+
+
+def test_a_sample_without_the_top_third_fails(tmp_path):
+    write_run(tmp_path, "offset", [(1, "input_mv = 1\ninput_bottom_mv = -2\ninput_top_mv = 1\n"),
+                                   (2, "input_mv = 2\ninput_bottom_mv = -4\n")])
+    with pytest.raises(MeasureError, match="no input_top_mv"):
+        read_run(tmp_path, "offset", 2, ("input_mv", "input_bottom_mv", "input_top_mv"))
+
+
 def test_equal_samples_fail(tmp_path):
     write_run(tmp_path, "offset", [(seed, "input_mv = 1.5\n") for seed in (1, 2, 3)])
     with pytest.raises(MeasureError, match="mismatch did not act"):

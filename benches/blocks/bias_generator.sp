@@ -18,6 +18,7 @@ vss vss 0 0
 vref_rail iref_rail 0 {vdd}
 iref iref_rail iref 10u
 rref iref_rail iref 100meg
+cref_pin iref vss 20p $ pad, package and board on the reference pin
 
 * CONTROL
 * enable rises at 1 us in fast mode, and slow rises at 3 us, each through two sg13g2 inverters and a

@@ -27,14 +27,14 @@ Arkod is the analog readout port of a strip-sensor readout chip for an industria
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vdd_logic | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
 | vmid | analog in | vdd/2, 500 Ohm or less, 100 nF on the board | mid-supply reference of the bus reset |
-| iref | analog in | 10 uA into the port | reference current of the bias generator |
+| iref | analog in | 10 uA into the port, 20 pF or less on the pin | reference current of the bias generator; the pin stays at its stack's voltage (1.77 to 2.13 V over the corners) while enabled, disabled and in either mode |
 | in0 to in31 | analog in | vmid +- 1.3 V, 500 Ohm or less | samples, tracked while the port is idle |
 | out | analog out | vmid +- 1.3 V x gain | port output |
 | clk | logic in | 35.6 MHz | slot clock |
 | reset_n | logic in | | asynchronous reset of the sequencer |
 | start | logic in | | starts a frame when ready |
 | mode | logic in | | 0 fast, 1 slow (half rate, half bias) |
-| enable | logic in | | 1 powers the bias generator |
+| enable | logic in | | 1 switches on the bias generator's four outputs; its reference stack conducts in every state |
 | busy | logic out | | high during the 32 read slots |
 | ready | logic out | | high once the bias has settled after enable or a mode change |
 
@@ -275,7 +275,8 @@ Runs outside CI, each writing under build/:
 | `make layout-png` | doc/driver_core_layout.png from that GDS | seconds |
 | `make block BENCH=core_loop CORNER=fast` | one block bench of benches/blocks/ at one corner or crossing, on the core's schematic | seconds to 35 minutes |
 | `make crossings` | every block bench at the five crossings of doc/crossings.md, then the port's linearity bench at those and at sf_hot, table in build/crossings/figures.md | about 85 minutes with 4 jobs |
-| `make offset100` | the offset bench on 100 mismatch samples at tt, sigma with its 95% interval | 47 to 69 s a sample on one core (not run since the bench's tolerance changed) |
+| `make offset100` | the offset bench on 100 mismatch samples at tt, each level's sigma with its 95% interval | 84 to 106 s a sample on one core, three at once |
+| `make wells` | the slot benches (slot_fast at fast, slot_slow at slow_cold) on the extracted core with the kit's n-well junction on every well of a signal node, measured from the GDS; `make wells-reference` runs them on Magic's netlist | about 20 minutes, the two at once |
 | `make mismatch_frame` | a random frame in fast mode on 10 mismatch samples at tt, with their seeds | about 85 minutes with 4 jobs |
 | `make model_record CORNER=tt` | the model bench at one corner, then 20,000 random frames a mode on its parameters | about 10 minutes |
 

@@ -33,3 +33,6 @@ bench now gives 10.01 to 10.02 uA in fast mode and a ratio of 1.999 at tt, slow,
 sf_cold and fs_hot, with under 0.25 nA from the supply while disabled.
 
 The bias generator now has a block bench and is part of `make crossings`, which had not covered it.
+
+The pull-downs have since been replaced by switches in the outputs, so that the pin stays at its
+working voltage while disabled (doc/notes/bias-reference-pin.md).
