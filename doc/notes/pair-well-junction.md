@@ -67,3 +67,18 @@ In fast mode the junction adds 0.005% of full scale at fast, 4% of the margin. I
 
 - signoff/pending needs a 'tool:' row of the project's own for the well capacitance, since no sign-off row fails on it. For example `well_junction  tool: Magic's extraction rules for ihp-sg13g2 give n-wells no capacitance, and an own extraction with the kit's ddnwpsub is refused; make wells runs the slot benches with the junction (doc/notes/pair-well-junction.md)`.
 - The bias generator and the core are changing, so the figures above must be run again with `make wells` on the next commit.
+
+## On the longer mirrors
+
+`make wells` on commit 961e1f2 (the longer mirrors, 1.0 pF Miller capacitors and the bias generator
+with its switches in the outputs), the two benches at once:
+
+| bench, corner | with the junction (%) | limit (%) | CPU (s) |
+|---|---|---|---|
+| slot_fast, fast | 0.378504 | 0.5 | 955 |
+| slot_fast history_pct, fast | 0.16095 | | |
+| slot_slow, slow_cold | 0.196488 | 0.5 | 1,132 |
+| slot_slow history_pct, slow_cold | 0.087237 | | |
+
+Without the junction, slot_slow at tt gave 0.251193% on the same circuit (`signoff sim signoff/arkod.toml
+slot_slow --corner tt`); the sign-off run of that commit gives the rest (README).
