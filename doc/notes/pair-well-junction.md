@@ -70,7 +70,7 @@ In fast mode the junction adds 0.005% of full scale at fast, 4% of the margin. I
 
 ## On the longer mirrors
 
-`make wells` on commit 961e1f2 (the longer mirrors, 1.0 pF Miller capacitors and the bias generator
+`make wells` on the circuits of commit 961e1f2, run in the checkout before the commit (the longer mirrors, 1.0 pF Miller capacitors and the bias generator
 with its switches in the outputs), the two benches at once:
 
 | bench, corner | with the junction (%) | limit (%) | CPU (s) |
