@@ -63,7 +63,7 @@ fast_hot (ff, 3.0 V, 125 C, wcs).
 | linearity (% FS) | 0.5 | 0.248 / 0.205 | 0.175 / 0.160 | 0.305 / 0.261 | 0.205 / 0.174 | 0.181 / 0.151 | met |
 | gain, stretch | 0.8 to 1.0 | 0.899 / 0.886 | 0.905 / 0.893 | 0.891 / 0.877 | 0.907 / 0.895 | 0.905 / 0.893 | reported |
 | offset_sigma (mV), 30 samples, mid-scale | 4 | 3.77 / 3.28 | | | | | met (tt only) |
-| offset_sigma_bottom, offset_sigma_top (mV) | 4 | | | | | | not measured yet |
+| offset_sigma_bottom, offset_sigma_top (mV), 30 samples | 4 | 2.54, 2.32 / 2.87, 2.83 | | | | | met (tt only); longer mirrors, `signoff sim` runs on 961e1f2's circuits, not yet a sign-off run |
 | phase_margin (deg), nine levels, both modes | 55 | 64.4 / 64.4 | 66.3 / 65.8 | 61.3 / 61.8 | 64.6 / 64.4 | 66.8 / 66.6 | met |
 | enable_settling (ns), bench's source on a bare pin | 1000 | 186.5 / 208.5 | 210.5 / 229.5 | 161.5 / 180.5 | 222.5 / 245.5 | 201.5 / 219.5 | the row's condition now names 20 pF on the pin, not yet in the bench |
 | noise, stretch (uV) | 300 | 210 / 189 | 231 / 212 | 196 / 174 | 184 / 163 | 225 / 208 | an estimate from .noise |
@@ -86,11 +86,16 @@ linearity and the slow-mode slot error fell, and offset_sigma fell with one mism
 - The slot benches pace their time step by a window around each slot edge and let it grow in the 1 us
   holds (doc/notes/benches-cpu-time.md). At tt on commit 32d8f5c that moved error_pct by 0.0002% of
   full scale in each mode against the 0.5 ns step limit, and took about a third off each run.
-- `make offset100 MISMATCH_JOBS=5` on commit b0fc46d, on the schematic, samples with ngspice seeds 1 to
-  100 (1 to 30 are the draw of the offset_sigma row): sigma 3.02 mV, 95% interval 2.65 to 3.50 mV, mean
-  -1.25 mV. It has not run on the extracted core, whose 30-sample figure is 3.27 mV against 3.77 mV on
-  the schematic of 32d8f5c: the extracted netlist has one instance a finger, and the kit draws part of
-  each instance's mismatch once whatever its area, so more instances average it (review finding D4).
+- Offset on the longer mirrors of 961e1f2 (doc/notes/core-offset.md, fifth iteration), input-referred
+  sigma in mV over seeds 1 to 30 at tt, `signoff sim signoff/arkod.toml offset --corner tt --samples 30`
+  on the schematic core (a copy of the configuration with the core's layout set to "") and on the
+  extracted core: mid-scale 1.76 / 2.25, bottom 2.54 / 2.87, top 2.32 / 2.83. The two netlists hold
+  different instances, so the same seeds draw different numbers, and a 30-sample sigma carries about
+  +-25% at 95%; the extracted core of 80a03a2 had read 3.29, 4.32 and 4.18 mV (review finding O1).
+- `make offset100 MISMATCH_JOBS=4` on 961e1f2's circuits, extracted core, seeds 1 to 100: mid-scale
+  2.15 mV (95% interval 1.89 to 2.50), bottom 2.88 mV (2.53 to 3.34), top 2.63 mV (2.31 to 3.05);
+  78 to 125 s a sample. The top's mean is -10.0 mV in every draw: the line through +0.6 and +1.25 V is
+  steeper than the mid-scale gain, the bend that linearity bounds.
 - On the schematic of 32d8f5c linearity was worst at fast (0.305%), a bow over the whole range, largest
   at level 12 of 32. On the extracted core it is 0.261% there (review finding D3). The port's linearity
   bench also ran at the five crossings and at sf, 125 C, 3.0 V on the schematic, 0.264% or less
