@@ -280,7 +280,7 @@ Runs outside CI, each writing under build/:
 | `make layout-png` | doc/driver_core_layout.png from that GDS | seconds |
 | `make block BENCH=core_loop CORNER=fast` | one block bench of benches/blocks/ at one corner or crossing, on the core's schematic | seconds to 35 minutes |
 | `make crossings` | every block bench at the five crossings of doc/crossings.md, then the port's linearity bench at those and at sf_hot, table in build/crossings/figures.md | about 85 minutes with 4 jobs |
-| `make offset100` | the offset bench on 100 mismatch samples at tt, each level's sigma with its 95% interval | 84 to 106 s a sample on one core, three at once |
+| `make offset100` | the offset bench on 100 mismatch samples at tt, each level's sigma with its 95% interval | 78 to 125 s a sample on one core, four at once (run on 961e1f2's circuits) |
 | `make wells` | the slot benches (slot_fast at fast, slot_slow at slow_cold) on the extracted core with the kit's n-well junction on every well of a signal node, measured from the GDS; `make wells-reference` runs them on Magic's netlist | about 20 minutes, the two at once |
 | `make mismatch_frame` | a random frame in fast mode on 10 mismatch samples at tt, with their seeds | about 85 minutes with 4 jobs |
 | `make model_record CORNER=tt` | the model bench at one corner, then 20,000 random frames a mode on its parameters | about 10 minutes |
