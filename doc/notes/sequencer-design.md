@@ -89,7 +89,7 @@ sequencer_timing runs one fast frame on the netlist with the kit's cell SPICE, 5
 
 Exactly one select is high in each read slot at every corner. A slow-mode run at tt (mode high through reset, the first five slots of a frame) gave 56.20 ns between consecutive select edges and between bus_reset pulses, ready 36 cycles after the mode register loaded, 2.83 ns from the slot edge to select_0 and 2.22 ns of bus_reset width, in 167 s of CPU.
 
-The Icarus run of the RTL and of the mapped netlist checks two fast frames, a slow frame, ready 36 cycles after enable and after a mode change, start refused while ready is low and while the pin differs from the register, no frame when enable falls just before start, the abort, and a mode pin change during a frame.
+The RTL's self-checking testbench in Icarus, with its reset test, is described in sequencer-bench.md. The mapped netlist is not simulated in Icarus. It runs on the kit's cell SPICE, in the bench above and in the port's whole-port benches.
 
 ## Open points
 
