@@ -22,6 +22,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/wells.mk
+include mk/flow.mk
 
 # BUILD
 build: sequencer layout
