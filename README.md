@@ -259,7 +259,7 @@ build/layout/driver_core.gds by `make layout-png` (layout/plot.py), 299 by 211 u
 
 ## Set-up and use
 
-The project needs the machine's ngspice, Yosys, Magic and IHP SG13G2 kit under `$PDK_ROOT`, a Python with KLayout's module in `$PYTHON_EXE` (for the layout's EXTBlock layer), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the machine's ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow unless set), KLayout and IHP SG13G2 kit under `$PDK_ROOT`, a Python with KLayout's module in `$PYTHON_EXE` (for the layout's EXTBlock layer), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine and run the work:
 
@@ -295,10 +295,12 @@ Runs outside CI, each writing under build/:
 |---|---|
 | analog/ | one SPICE subcircuit a block: storage_cell, level_shifter, level_shifter_strong, storage_array, input_stage, summing_stage, output_stage, driver_core, bias_generator, readout_port and the top level arkod |
 | layout/ | the driver core's Magic script, the EXTBlock writer and the plot of the layout |
-| rtl/, synth/, mk/ | the sequencer in SystemVerilog, its Yosys script and the netlist writer |
+| rtl/, synth/, mk/ | the sequencer in SystemVerilog, its Yosys script, the netlist writers (mapped and routed) and the make rules |
+| verif/ | the sequencer's self-checking testbench, its reference model and the reset test, in SystemVerilog for Icarus |
+| flow/ | the sequencer's configuration, constraints and hooks for the kit's stock OpenROAD flow, and its timing and check scripts |
 | benches/ | the sign-off benches (plain ngspice decks), their fixtures, the stimulus generator and its generated files in benches/stim/, and block benches in benches/blocks/ |
 | measure/ | the measurement scripts that the benches call, with their tests in tests/ |
 | model/ | the port model, its fit from the block runs and the model bench's command |
 | signoff/ | the two sign-off configurations (arkod.toml, the port; driver_core.toml, the drawn core), their locked limits and the pending list |
 | tests/ | the measurement scripts' tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet (generated, with its plots in doc/datasheet/), the design review table and the design notes |
