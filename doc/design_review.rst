@@ -437,10 +437,12 @@ closed by the runs named in the last column.
      - fault_circuit and fault_circuit_model both widened the input stage's bias mirror in
        bias_generator.sp, four and three times: one slip planted twice.
      - moderate
-     - fault_circuit_model writes and draws both Miller capacitors 19.9 um square for 24.9 um
-       (tests/faults/miller_side.patch, rebuilt with `make layout`). phase_margin catches it, 43.6 to
-       51.9 deg at the five corners in the sign-off run of fd08e6a, and it moves the model's crossover from 93 to 135 MHz and its
-       fast-mode slew rates from 347 / 325 to 943 / 850 V/us at tt.
+     - fault_circuit_model writes and draws both Miller capacitors smaller, now 20.6 um square for
+       25.8 um (tests/faults/miller_side.patch, rebuilt with `make layout`). phase_margin catches it,
+       40.4 to 47.9 deg at the five corners in the sign-off run of 5459fc0. The earlier 19.9 for 24.9 um
+       moved the model's crossover from 93 to 135 MHz and its fast-mode slew rates from 347 / 325 to
+       943 / 850 V/us at tt (run of fd08e6a). fault_circuit now widens the bias mirror twice, since four
+       times opened the loop at slow_cold, where core_loop gives no margin (doc/notes/fault-bias-ratio.md).
      - The fault run in CI.
    * - O1
      - offset_sigma was read at mid-scale, where both input pairs conduct and average their offsets.
@@ -454,8 +456,8 @@ closed by the runs named in the last column.
        to L 0.85 um (seven units of 14.9 um a side) and the bottom mirror to L 1.9 um (five units of
        20.3 um, three fingers each), at the same W/L, with their replicas, the cascode bias device at
        0.57/1.9 um and both Miller capacitors at 1.0 pF for the margin. On the extracted core the
-       figures are 2.25, 2.87 and 2.83 mV, and phase_margin at fast fell from 61.8 to 57.8 deg
-       (doc/notes/core-offset.md, fifth iteration, with every attempt).
+       sign-off run of 5459fc0 gives 2.11, 2.73 and 2.62 mV, and phase_margin at fast fell from 61.8 to
+       57.8 deg (doc/notes/core-offset.md, fifth iteration, with every attempt).
      - offset_sigma, offset_sigma_bottom and offset_sigma_top at tt; `make offset100` (README).
    * - E1
      - While disabled the generator pulled the reference pin to 0.2 V, so on enable the bench's 10 uA
@@ -469,7 +471,7 @@ closed by the runs named in the last column.
        to 2.4 us, since halving the stack's current moved the pin by 0.18 V
        (doc/notes/bias-reference-pin.md). Every port bench carries 20 pF on the pin
        (benches/fixture/board.inc). enable_settling is 148.5 to 207.5 ns over the five corners in
-       signoff sim runs, and the bias lines carry 0.2 to 0.4 nA while disabled.
+       the sign-off run of 5459fc0, and the bias lines carry 0.2 to 0.4 nA while disabled (signoff sim).
      - enable_settling at every corner, with 20 pF on the pin.
    * - W1
      - The P pair's eleven n-wells on tail_p (488 um2, 309 um of edge) carry no capacitance in the

@@ -42,130 +42,124 @@ Every gate that swings rail to rail uses L = 0.6 um (NMOS) or 0.5 um (PMOS), the
 
 ## Results
 
-Each cell gives the schematic's figure, then the extracted core's. Every port bench simulates the
-drawn driver core's extracted netlist (Magic's wiring capacitance with the drawn devices); the other
-blocks are schematics. Schematic: the sign-off run of commit 32d8f5c, with estimated wire loads in the
-driver core (57.5 minutes, alone on the machine). Extracted: the sign-off run of commit fd08e6a in a
-clean clone (`time bash .ci/run` with an empty HOME, exit 0, 76.5 minutes of wall time and 542.8
-CPU-minutes on 8 cores, SIGNOFF OPEN for signoff/arkod.toml with every failed row on the pending list,
-SIGNOFF PASS for signoff/driver_core.toml), alone on the machine. The corners are tt (3.3 V, 27 C),
-slow (ss, 3.0 V, 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss, 3.0 V, -40 C, wcs) and
-fast_hot (ff, 3.0 V, 125 C, wcs).
+Every port bench simulates the drawn driver core's extracted netlist (Magic's wiring capacitance with
+the drawn devices); the other blocks are schematics, and the sequencer is the Yosys netlist on the kit's
+cell SPICE. The figures below are from the sign-off run of commit 5459fc0 in a clean clone (`time bash
+.ci/run` with an empty HOME, exit 0, 77.5 minutes of wall time and 515.0 CPU-minutes on 8 cores,
+SIGNOFF OPEN for signoff/arkod.toml with every failed row on the pending list, SIGNOFF PASS for
+signoff/driver_core.toml). The circuits and benches of the port have not changed since; the sequencer's
+rows, built after that run, are from `signoff sim signoff/arkod.toml sequencer flow --corner tt` on
+commit 2aa2244 in a clean clone with an empty HOME. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
+125 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss, 3.0 V, -40 C, wcs) and fast_hot (ff, 3.0 V,
+125 C, wcs). doc/datasheet.md carries every row with its least, typical and greatest value, the
+offset, gain, energy a sample, the model's records and the main curves, generated from a named run.
 
 | row | limit | tt | slow | fast | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| function_fast, wrong slots | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| function_slow, wrong slots | 0 | 0 / 0 | | | | | met (tt only) |
-| supply_fast (mA) | 3.2 | 2.90 / 2.92 | | | | | met (tt only) |
-| supply_slow (mA) | 1.8 | 1.58 / 1.59 | | | | | met (tt only) |
-| slot_error_fast (% FS) | 0.5 | 0.174 / 0.222 | 0.213 / 0.213 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.170 | met |
-| slot_error_slow (% FS) | 0.5 | 0.277 / 0.250 | 0.177 / 0.210 | 0.240 / 0.159 | 0.210 / 0.238 | 0.202 / 0.216 | met |
-| linearity (% FS) | 0.5 | 0.248 / 0.205 | 0.175 / 0.160 | 0.305 / 0.261 | 0.205 / 0.174 | 0.181 / 0.151 | met |
-| gain, stretch | 0.8 to 1.0 | 0.899 / 0.886 | 0.905 / 0.893 | 0.891 / 0.877 | 0.907 / 0.895 | 0.905 / 0.893 | reported |
-| offset_sigma (mV), 30 samples, mid-scale | 4 | 3.77 / 3.28 | | | | | met (tt only) |
-| offset_sigma_bottom, offset_sigma_top (mV), 30 samples | 4 | 2.54, 2.32 / 2.87, 2.83 | | | | | met (tt only); longer mirrors, `signoff sim` runs on 961e1f2's circuits, not yet a sign-off run |
-| phase_margin (deg), nine levels, both modes | 55 | 64.4 / 64.4 | 66.3 / 65.8 | 61.3 / 61.8 | 64.6 / 64.4 | 66.8 / 66.6 | met |
-| enable_settling (ns), bench's source on a bare pin | 1000 | 186.5 / 208.5 | 210.5 / 229.5 | 161.5 / 180.5 | 222.5 / 245.5 | 201.5 / 219.5 | the row's condition now names 20 pF on the pin, not yet in the bench |
-| noise, stretch (uV) | 300 | 210 / 189 | 231 / 212 | 196 / 174 | 184 / 163 | 225 / 208 | an estimate from .noise |
-| slot_error_fast_stretch (% FS) | 0.1 | 0.174 / 0.222 | 0.213 / 0.213 | 0.287 / 0.368 | 0.156 / 0.167 | 0.125 / 0.170 | missed |
-| model_agreement (%) | 0.2 | - / 0.064 | - / 0.058 | - / 0.036 | - / 0.078 | - / 0.101 | met, extracted |
-| core_phase_margin (deg), signoff/driver_core.toml | 55 | - / 64.4 | - / 65.8 | - / 61.8 | - / 64.4 | - / 66.6 | met, extracted |
-| sequencer_bench, sequencer_reset, sequencer_routing, sequencer_slack | | | | | | | not built |
+| function_fast, wrong slots | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| function_slow, wrong slots | 0 | 0 | | | | | met (tt only) |
+| supply_fast (mA) | 3.2 | 2.91 | | | | | met (tt only) |
+| supply_slow (mA) | 1.8 | 1.59 | | | | | met (tt only) |
+| slot_error_fast (% FS) | 0.5 | 0.234 | 0.204 | 0.375 | 0.182 | 0.168 | met |
+| slot_error_slow (% FS) | 0.5 | 0.251 | 0.211 | 0.153 | 0.243 | 0.214 | met |
+| linearity (% FS) | 0.5 | 0.206 | 0.163 | 0.260 | 0.176 | 0.154 | met |
+| gain, stretch | 0.8 to 1.0 | 0.886 | 0.893 | 0.877 | 0.895 | 0.893 | reported |
+| offset_sigma (mV), 30 samples, mid-scale | 4 | 2.11 | | | | | met (tt only) |
+| offset_sigma_bottom (mV), 30 samples, P pair alone | 4 | 2.73 | | | | | met (tt only) |
+| offset_sigma_top (mV), 30 samples, N pair alone | 4 | 2.62 | | | | | met (tt only) |
+| phase_margin (deg), nine levels, both modes | 55 | 60.55 | 62.17 | 57.77 | 60.71 | 62.74 | met |
+| enable_settling (ns), 20 pF on the reference pin | 1000 | 173.5 | 190.5 | 148.5 | 207.5 | 186.5 | met |
+| noise, stretch (uV) | 300 | 183 | 205 | 168 | 158 | 201 | an estimate from .noise |
+| slot_error_fast_stretch (% FS) | 0.1 | 0.234 | 0.204 | 0.375 | 0.182 | 0.168 | missed, gates nothing |
+| model_agreement (%) | 0.2 | 0.071 | 0.112 | 0.050 | 0.094 | 0.079 | met |
+| core_phase_margin (deg), signoff/driver_core.toml | 55 | 60.55 | 62.17 | 57.77 | 60.71 | 62.74 | met |
+| sequencer_bench, failures | 0 | 0 | | | | | met (logic, no corners) |
+| sequencer_reset, unknown outputs | 0 | 0 | | | | | met (logic, no corners) |
+| sequencer_routing, violations | 0 | 0 | | | | | met (flow at slow and fast) |
+| sequencer_slack (ns), slow and fast, 5% derate | 0 or more | -0.479 | | | | | missed at slow, pending |
 
-The differences between the two columns larger than a tenth of a row's margin are findings of the
-review of the drawn core in doc/design_review.rst, with their causes. In short: at fast the slot error
-rose by 0.081% of full scale with the wiring capacitance of the folding nodes, the mirror and cascode
-gate lines and the input pairs' gates, all 110 to 210 fF against the schematic's 30 fF estimates;
-linearity and the slow-mode slot error fell, and offset_sigma fell with one mismatch draw a finger.
+The three planted circuit and layout faults are caught in that run: fault_circuit_model (both Miller
+capacitors 20.6 um square for 25.8 um) by phase_margin, 40.4 to 47.9 deg; fault_circuit (the input
+stage's bias mirror twice as wide) by core_phase_margin, 46.4 to 53.4 deg; fault_layout by LVS.
+fault_logic (ready registered without the enable synchroniser's first flop) gives 459 failures in the
+sequencer bench (doc/notes/sequencer-bench.md).
 
+- The offset rows on the longer mirrors of 961e1f2: `make offset100 MISMATCH_JOBS=4`, seeds 1 to 100,
+  gave 2.15 mV at mid-scale (95% interval 1.89 to 2.50), 2.88 mV at the bottom (2.53 to 3.34) and
+  2.63 mV at the top (2.31 to 3.05), 78 to 125 s a sample. The top's mean is about -10 mV in every draw:
+  the line through +0.6 and +1.25 V is steeper than the mid-scale gain, the bend that linearity bounds.
+  The extracted core of 80a03a2 had read 3.29, 4.32 and 4.18 mV over 30 samples (review finding O1).
 - The whole-port decks run at reltol 1e-3. On commit b0fc46d the slot figures within 0.1% of the 0.3%
-  aim ran again at reltol 1e-4 (`signoff sim` with the deck's reltol line removed, in a copy of the
-  commit): slot_fast at fast 0.287% against 0.290%, slot_slow at tt 0.286% against 0.284%, slot_slow at
-  fast 0.238% against 0.242%. No slot figure has run at reltol 1e-4 on the extracted core; slot_fast at
-  fast (0.368%) lies within 0.1% of the 0.3% aim.
-- The slot benches pace their time step by a window around each slot edge and let it grow in the 1 us
-  holds (doc/notes/benches-cpu-time.md). At tt on commit 32d8f5c that moved error_pct by 0.0002% of
-  full scale in each mode against the 0.5 ns step limit, and took about a third off each run.
-- Offset on the longer mirrors of 961e1f2 (doc/notes/core-offset.md, fifth iteration), input-referred
-  sigma in mV over seeds 1 to 30 at tt, `signoff sim signoff/arkod.toml offset --corner tt --samples 30`
-  on the schematic core (a copy of the configuration with the core's layout set to "") and on the
-  extracted core: mid-scale 1.76 / 2.25, bottom 2.54 / 2.87, top 2.32 / 2.83. The two netlists hold
-  different instances, so the same seeds draw different numbers, and a 30-sample sigma carries about
-  +-25% at 95%; the extracted core of 80a03a2 had read 3.29, 4.32 and 4.18 mV (review finding O1).
-- `make offset100 MISMATCH_JOBS=4` on 961e1f2's circuits, extracted core, seeds 1 to 100: mid-scale
-  2.15 mV (95% interval 1.89 to 2.50), bottom 2.88 mV (2.53 to 3.34), top 2.63 mV (2.31 to 3.05);
-  78 to 125 s a sample. The top's mean is -10.0 mV in every draw: the line through +0.6 and +1.25 V is
-  steeper than the mid-scale gain, the bend that linearity bounds.
-- On the schematic of 32d8f5c linearity was worst at fast (0.305%), a bow over the whole range, largest
-  at level 12 of 32. On the extracted core it is 0.261% there (review finding D3). The port's linearity
-  bench also ran at the five crossings and at sf, 125 C, 3.0 V on the schematic, 0.264% or less
-  (doc/crossings.md).
-- The static benches' run-time levers of fd08e6a (doc/notes/static-benches-cpu.md) and the
-  reservoir's inner node started at mid-supply moved the figures from the run of a901323 by about
-  0.005% of full scale at most (linearity at slow, 0.155 to 0.160%, 0.0042% of it the levers'), the
-  30-sample offset_sigma from 3.27 to 3.28 mV, and phase_margin at fast by 0.0013 deg, the largest
-  change of its 18 cases (doc/notes/static-benches-cpu.md).
-- The saturation margin aim before layout (100 mV), missed on the schematic, stands in signoff/pending
-  as core_margin_aims; the linearity and offset_sigma aims are met on the extracted core.
+  aim ran again at reltol 1e-4: slot_fast at fast 0.287% against 0.290%, slot_slow at tt 0.286% against
+  0.284%, slot_slow at fast 0.238% against 0.242%. slot_fast at fast (0.375%) lies within 0.1% of the
+  0.3% aim and has not run at reltol 1e-4 on the extracted core.
+- On the schematic core (a copy of the configuration with the core's layout set to "") the offset bench
+  gave 1.76, 2.54 and 2.32 mV at mid-scale, bottom and top over the same seeds, against 2.25, 2.87 and
+  2.83 mV on the extracted core in the same kind of run (`signoff sim ... offset --corner tt --samples
+  30` on 961e1f2's circuits). The two netlists hold different instances, so the same seeds draw
+  different numbers, and a 30-sample sigma carries about +-25% at 95% (review finding D7).
+- With the kit's n-well junction on the P pair's wells (`make wells`, doc/notes/pair-well-junction.md)
+  slot_fast at fast gave 0.3785% and slot_slow at slow_cold 0.1965% on 961e1f2's circuits.
+- The saturation margin aim (100 mV) and the plan's 60 deg phase margin aim, missed, stand in
+  signoff/pending as core_margin_aims.
 
-Other figures that the benches print, from the run of fd08e6a on the extracted core (fast mode, worst
-over the frame; the schematic's, from the run of 32d8f5c, in brackets):
+Other figures that the benches print, from the run of 5459fc0 (fast mode, worst over the frame):
 
 | figure | tt | slow | fast | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|---|
-| slot_fast history_pct (% FS) | 0.127 (0.127) | 0.086 (0.078) | 0.158 (0.184) | 0.060 (0.063) | 0.146 (0.137) | below 0.1 |
-| slot_slow history_pct (% FS) | 0.103 (0.115) | 0.111 (0.118) | 0.072 (0.097) | 0.088 (0.093) | 0.113 (0.136) | below 0.1 |
-| frame gain | 0.884 (0.897) | 0.892 (0.904) | 0.875 (0.889) | 0.893 (0.905) | 0.892 (0.904) | 0.89 or more |
-| frame worst slot error (% FS) | 0.098 (0.118) | 0.087 (0.094) | 0.134 (0.154) | 0.089 (0.105) | 0.074 (0.094) | |
-| select_delay_ns, slot edge to select at its switch | 3.72 (3.72) | 5.99 (5.99) | 2.49 (2.48) | 5.52 (5.55) | 4.18 (4.19) | 6.6 or less |
-| reset_width_ns at the switch, least and most | 2.49 / 2.53 | 3.89 / 3.98 | 1.72 / 1.75 | 3.18 / 3.23 | 2.86 / 2.94 | 1.5 or more fast, 3.5 or less slow |
-| window_ns, slot edge to the next reset at its switch | 29.04 (29.04) | 29.67 (29.67) | 28.71 (28.71) | 29.67 (29.67) | 29.19 (29.19) | 29.0 or more |
-| loop crossover, fast mode, low and mid level (MHz) | 71 / 93 (72 / 95) | 44 / 69 (45 / 70) | 95 / 120 (96 / 123) | 70 / 93 (71 / 95) | 45 / 73 (47 / 74) | 120 or more at slow |
+| slot_fast history_pct (% FS) | 0.126 | 0.086 | 0.153 | 0.061 | 0.145 | below 0.1 |
+| slot_slow history_pct (% FS) | 0.095 | 0.109 | 0.060 | 0.087 | 0.107 | below 0.1 |
+| frame gain | 0.884 | 0.892 | 0.875 | 0.893 | 0.892 | 0.89 or more |
+| frame worst slot error (% FS) | 0.098 | 0.097 | 0.140 | 0.091 | 0.074 | |
+| frame_fast supply (mA) | 2.91 | 2.68 | 3.05 | 2.52 | 2.90 | |
+| select_delay_ns, slot edge to select at its switch | 3.73 | 5.99 | 2.49 | 5.52 | 4.18 | 6.6 or less |
+| reset_width_ns at the switch, least and most | 2.49 / 2.54 | 3.89 / 3.98 | 1.72 / 1.75 | 3.17 / 3.23 | 2.86 / 2.94 | 1.5 or more fast, 3.5 or less slow |
+| window_ns, slot edge to the next reset at its switch | 29.04 | 29.67 | 28.71 | 29.67 | 29.19 | 29.0 or more |
+| loop crossover, fast mode, low and mid level (MHz) | 65 / 84 | 41 / 62 | 86 / 107 | 64 / 84 | 42 / 66 | 120 or more at slow |
 
-The frame gain fell by about 0.013 with the drawn wiring on inp, the in+ gate's side of the bus's
-charge sharing. The history figure doubled with the wider input pairs, whose in+ gate charge it is. The plan's targets
-missed here bind no row of the specification and are listed in signoff/pending as plan_timing.
+The plan's targets missed here bind no row of the specification and are listed in signoff/pending as
+plan_timing. The flow's routed sequencer is not under these benches: with it, slot_fast stopped at the
+frame's start edge and ran 1.7 to 2 times slower where it ran (doc/notes/sequencer-routed-netlist.md,
+pending as sequencer_routed_netlist).
 
 A random frame at tt, plotted by measure/plot_frame.py from `make frame PYTHON=/usr/bin/python3` on
 commit 32d8f5c in a fresh copy with an empty HOME (0 wrong slots, worst slot 0.118% of full scale, gain
-0.897, 2.90 mA):
+0.897, 2.90 mA); the datasheet plots the frame of the run above:
 
 ![random frame at tt](doc/frame_fast_tt.png)
 
-Time of each bench run in the sign-off run of commit fd08e6a on the extracted core, in seconds, as
-each deck's `rusage all` prints it, beside the sign-off run of commit a901323 in the last column.
-This ngspice prints elapsed time and no CPU time; each run is one thread and signoff ran at most
-eight at once on the 8 cores, beside the driver core's configuration on one more, so each figure is
-about the CPU time that its run kept one core busy. The model bench's figure is CPU time, the
+Time of each bench run in the sign-off run of commit 5459fc0, in seconds, as each deck's `rusage all`
+prints it. This ngspice prints elapsed time and no CPU time; each run is one thread and signoff ran at
+most eight at once on the 8 cores, beside the driver core's configuration on one more, so each figure
+is about the CPU time that its run kept one core busy. The model bench's figure is CPU time, the
 command's and its ngspice runs' (model.cpu_s, from getrusage).
 
-| bench | tt | slow | fast | slow_cold | fast_hot | all corners | a901323, all corners |
-|---|---|---|---|---|---|---|---|
-| frame_fast | 2,054 | 1,981 | 2,085 | 2,117 | 1,852 | 10,089 | 11,843 |
-| frame_slow | 2,391 | | | | | 2,391 | 2,825 |
-| slot_fast | 1,093 | 1,038 | 1,137 | 1,132 | 975 | 5,374 | 5,627 |
-| slot_slow | 1,229 | 1,240 | 1,311 | 1,178 | 1,097 | 6,055 | 5,925 |
-| linearity | 346 | 306 | 389 | 344 | 296 | 1,680 | 3,313 |
-| offset, each of 30 samples at tt | 55 to 73 | | | | | 1,907 | 5,346 |
-| stability | 81 | 62 | 68 | 82 | 54 | 346 | 841 |
-| startup | 192 | 187 | 215 | 217 | 182 | 994 | 1,113 |
-| noise | 14 | 12 | 14 | 23 | 12 | 74 | over 1,315, two corners past the time-out |
-| model (CPU) | 613 | 622 | 682 | 737 | 576 | 3,229 | not in that run |
-| core_loop, signoff/driver_core.toml | 93 | 77 | 90 | 104 | 53 | 415 | |
-| fault_circuit_model: stability | 131 | 54 | 77 | 77 | 74 | 414 | |
-| fault_circuit: core_loop, signoff/driver_core.toml | 89 | 74 | 191 | 174 | 55 | 584 | |
+| bench | tt | slow | fast | slow_cold | fast_hot | all corners |
+|---|---|---|---|---|---|---|
+| frame_fast | 1,985 | 1,960 | 2,065 | 2,024 | 1,813 | 9,847 |
+| frame_slow | 2,272 | | | | | 2,272 |
+| slot_fast | 1,216 | 1,169 | 1,285 | 1,256 | 1,123 | 6,049 |
+| slot_slow | 1,382 | 1,392 | 1,493 | 1,193 | 1,085 | 6,545 |
+| linearity | 380 | 345 | 401 | 348 | 330 | 1,804 |
+| offset, each of 30 samples at tt | 84 to 118 | | | | | 2,860 |
+| stability | 62 | 62 | 64 | 83 | 52 | 323 |
+| startup | 188 | 184 | 208 | 212 | 178 | 970 |
+| noise | 18 | 10 | 14 | 21 | 13 | 76 |
+| model (CPU) | 537 | 558 | 619 | 696 | 524 | 2,934 |
+| core_loop, signoff/driver_core.toml | 107 | 73 | 78 | 108 | 92 | 458 |
+| fault_circuit_model: stability | 65 | 60 | 67 | 78 | 48 | 318 |
+| fault_circuit: core_loop, signoff/driver_core.toml | 134 | 115 | 113 | 121 | 58 | 541 |
 
-The whole run took 542.8 CPU-minutes (`time` of `.ci/run`: user 541.8, sys 0.9) in 76.5 minutes of
-wall time, against 630 and 92.8 for a901323 without the model bench. That is over the 400
-CPU-minutes and 60 minutes aimed at, and over the plan's 450 and 70 for the whole run with the
-sequencer's flow; it stays in signoff/pending as ci_wall_time, with the attempts. The frame and slot
-benches took 399 minutes by the table, the model 54, the static benches 83, core_loop 7 and
-the two faults' runs 17. The table sums to 559
-minutes, more than `time`'s 543, since each figure is elapsed time and runs now and then waited for
-a core. signoff starts the rows in the lock's order, so frame_fast and frame_slow began 32 to 34
-minutes into the run and ran 34 to 40 minutes to its end. signoff/driver_core.toml ran on one core
-beside it for 21 minutes: DRC in 195 s, extraction and LVS in 6 s, core_loop at five corners, then
-its two faults.
+The sequencer's benches came after that run. In `signoff sim` on 2aa2244 the sequencer bench (Icarus,
+three Liberty corners and the reset test) took about 8 s and the flow bench (the stock flow in its own
+folder, then the checks and each corner's timing) about 90 s of CPU (doc/notes/sequencer-flow.md).
+
+The whole run took 515.0 CPU-minutes (user 514.0, sys 1.0) in 77.5 minutes of wall time, against
+542.8 and 76.5 for fd08e6a. That is over the plan's 450 and 70 for the whole run with the sequencer's
+flow; it stays in signoff/pending as ci_wall_time, with the attempts. The frame and slot benches took
+412 minutes by the table, the model 49, the static benches 101 (48 of them the offset bench's seven
+levels), core_loop 8 and the two faults' runs 14. The table sums to more than `time`'s 515 minutes,
+since each figure is elapsed time and runs now and then waited for a core.
 
 Every transient bench starts from a power-up with `uic` and runs as fast at -40 C as at 27 C
 (doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point; they start it with gmin
@@ -201,38 +195,35 @@ slot error at 20 ns in fast mode at that corner (delta_up_pct and delta_down_pct
 row, at most 0.2 %). It also runs 1,000 random frames a mode from seed 2026, each from an idle port,
 and the linearity bench's 32 levels.
 
-Figures of the model bench in the sign-off run of commit fd08e6a (the README's Results), the same to
-the digits shown as `signoff sim signoff/arkod.toml model --corner C -j 1` gave, one run a corner,
-on the working tree over commit 95d5747 before that commit:
+Figures of the model bench in the sign-off run of commit 5459fc0 (the README's Results), on the
+longer mirrors of 961e1f2:
 
 | figure | tt | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| up change: model / transistors (%) | -0.031 / +0.032 | +0.119 / +0.102 | -0.077 / -0.041 | -0.002 / +0.076 | +0.018 / +0.119 |
-| down change: model / transistors (%) | +0.218 / +0.227 | +0.151 / +0.209 | +0.330 / +0.367 | +0.115 / +0.176 | +0.208 / +0.169 |
-| model_agreement, delta_pct (%, at most 0.2) | 0.064 | 0.058 | 0.036 | 0.078 | 0.101 |
-| random frames, fast mode: worst slot / 99th percentile of a slot (%) | 0.220 / 0.178 | 0.150 / 0.103 | 0.335 / 0.274 | 0.116 / 0.092 | 0.209 / 0.156 |
-| random frames, slow mode: worst slot / 99th percentile of a slot (%) | 0.180 / 0.146 | 0.224 / 0.181 | 0.086 / 0.068 | 0.189 / 0.153 | 0.213 / 0.173 |
-| linearity, fast mode (%), beside the linearity bench's | 0.267 / 0.205 | 0.257 / 0.160 | 0.294 / 0.261 | 0.256 / 0.174 | 0.248 / 0.151 |
-| noise estimate (uV) | 185 | 206 | 171 | 158 | 203 |
-| bench CPU (s), model.cpu_s, eight runs at once | 613 | 622 | 682 | 737 | 576 |
-| bench CPU (s), signoff sim runs over 95d5747 | 500 | 494 | 516 | 609 | 458 |
+| up change: model / transistors (%) | -0.042 / +0.028 | +0.278 / +0.166 | -0.071 / -0.043 | -0.009 / +0.085 | +0.094 / +0.173 |
+| down change: model / transistors (%) | +0.215 / +0.238 | +0.089 / +0.200 | +0.322 / +0.372 | +0.104 / +0.190 | +0.163 / +0.156 |
+| model_agreement, delta_pct (%, at most 0.2) | 0.071 | 0.112 | 0.050 | 0.094 | 0.079 |
+| random frames, fast mode: worst slot / 99th percentile of a slot (%) | 0.217 / 0.176 | 0.260 / 0.114 | 0.326 / 0.267 | 0.104 / 0.084 | 0.164 / 0.134 |
+| random frames, slow mode: worst slot / 99th percentile of a slot (%) | 0.172 / 0.139 | 0.218 / 0.177 | 0.101 / 0.080 | 0.190 / 0.154 | 0.205 / 0.167 |
+| linearity, fast mode (%), beside the linearity bench's | 0.268 / 0.206 | 0.259 / 0.163 | 0.300 / 0.260 | 0.259 / 0.176 | 0.251 / 0.154 |
+| noise estimate (uV) | 179 | 199 | 165 | 153 | 196 |
+| bench CPU (s), model.cpu_s, eight runs at once | 537 | 558 | 619 | 696 | 524 |
 
-model_agreement is met at every corner, and each change is within 0.1 % but for the up change at
-fast_hot (0.101 %). The linearity bench's figures are those of the same run. The bench took 576 to
-737 s of CPU a corner there, and 458 to 609 s in the runs of its own, over the 400 s aimed at; the
-sequencer deck is 210 to 302 s of it (doc/notes/port-model.md, with each deck's time and the earlier
-attempt).
+model_agreement is met at every corner. At slow the model's up change is 0.112% above the
+transistors', the largest difference of the run. The bench took 524 to 696 s of CPU a corner, over
+the 400 s aimed at; the sequencer deck is 210 to 302 s of it in the runs of 95d5747
+(doc/notes/port-model.md, with each deck's time and the earlier attempt).
 Longer records: `make model_record CORNER=C` runs the bench, then 20,000 frames a mode on its parameters.
-On the parameters of the tt run above (`python3 -m model.record parameters.json --frames 20000`), the
-worst slot of 640,000 was 0.220 % in fast mode and 0.180 % in slow mode, the 99th percentile of a slot
-0.179 % and 0.147 %, and 9.8 % and 6.2 % of slots were over 0.1 %.
+On the parameters of the tt run of fd08e6a (`python3 -m model.record parameters.json --frames 20000`),
+the worst slot of 640,000 was 0.220 % in fast mode and 0.180 % in slow mode, the 99th percentile of a
+slot 0.179 % and 0.147 %, and 9.8 % and 6.2 % of slots were over 0.1 %. The datasheet gives the record
+of 1,000 frames a mode on the parameters of its own run.
 The planted fault fault_circuit_model (tests/faults/miller_side.patch, both Miller capacitors written
-and drawn 19.9 um square for 24.9 um) is caught by phase_margin in the sign-off run of fd08e6a:
-48.0, 50.6, 43.6, 47.9 and 51.9 deg at tt, slow, fast, slow_cold and fast_hot against 55. At tt it moves the model's crossover at mid-scale from
-93 to 135 MHz and its margin from 66.0 to 49.9 deg, its fast-mode slew rates from 347 / 325 to
-943 / 850 V/us, its down change from 0.218 to 0.199 % (transistors 0.227 to 0.192 %) and its noise
-estimate from 185 to 238 uV (`signoff sim ... model --corner tt -j 1` in a worktree with the patch
-applied and built).
+and drawn 20.6 um square for 25.8 um) is caught by phase_margin in the sign-off run of 5459fc0:
+44.5, 47.0, 40.4, 44.6 and 47.9 deg at tt, slow, fast, slow_cold and fast_hot against 55. On the
+earlier 19.9 um for 24.9 um slip (run of fd08e6a, `signoff sim ... model --corner tt -j 1` in a worktree
+with the patch applied and built) it moved the model's crossover at mid-scale from 93 to 135 MHz, its
+margin from 66.0 to 49.9 deg and its fast-mode slew rates from 347 / 325 to 943 / 850 V/us.
 
 ## Layout of the driver core
 
@@ -248,14 +239,42 @@ drawing it are in doc/notes/driver-core-layout.md.
 - Input pairs common-centroid (ABBA ABBA) with a dummy at each end, tied to vss (N) or to the well (P).
 - Each mirror and its cascodes interdigitated, each replica of the class-AB and floating-source bias
   beside the device that it copies.
-- The two Miller capacitors side by side, each 24.9 um square, bottom plates on out.
+- The two Miller capacitors side by side, each 25.8 um square, bottom plates on out.
 - The input stage's two rows and their channels inside a substrate ring of their own.
 - Every port labelled on its track in the top cell.
 
 Rows of devices over channels of Metal3 tracks; drops on Metal4, risers on Metal5 at the left. Plot of
-build/layout/driver_core.gds by `make layout-png` (layout/plot.py), 299 by 211 um:
+build/layout/driver_core.gds by `make layout-png` (layout/plot.py), 339 by 212 um:
 
 ![driver core layout](doc/driver_core_layout.png)
+
+## Sequencer
+
+The sequencer (rtl/sequencer.sv) steps the one-hot select, times the bus reset and the core hold with a
+slot timer of kit delay cells, divides the clock by 2 in slow mode and counts the 36 cycles of ready.
+Yosys maps it to sg13g2_stdcell cells for the port's benches (synth/sequencer.tcl). Two command benches
+of signoff/arkod.toml check it on their own:
+
+| bench | what it runs | figures |
+|---|---|---|
+| sequencer | the RTL in Icarus beside a cycle-level reference model (verif/), at the slow, typical and fast Liberty delays, and the reset test | failures, unknown_outputs |
+| flow | the kit's stock OpenROAD flow in the bench's folder (flow/), then the router's and antenna checks and OpenSTA at the slow and fast corners with the SPEF and a 5% derate | violations, each corner's setup and hold slack, worst_slack_ns |
+
+On commit 2aa2244 the bench gave 0 failures and 0 unknown outputs, and the flow 0 violations on a
+142.5 um square die with the slack below (`signoff sim signoff/arkod.toml sequencer flow --corner tt`).
+The slot timer's cells stay on the clk pin's own net, so the clock tree serves the registers alone.
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| slow, 1.08 V, 125 C | -0.479 | 0.293 |
+| fast, 1.32 V, -40 C | 0.456 | 0.124 |
+
+The setup miss is the select edge: 5.079 ns after the rising clk at slow with the derate, against the
+plan's 4.6 ns at the sequencer's output. The reset pulse and the select gap come from one chain of
+cells that spreads 2.3 times from fast to slow, and the minimum pulse and gap at fast leave no chain that
+meets 4.6 ns at slow. The analysis and the three attempts are in doc/notes/sequencer-flow.md, and the
+row stays in signoff/pending. The checks of the testbench and its planted fault are in
+doc/notes/sequencer-bench.md.
 
 ## Set-up and use
 
@@ -264,12 +283,12 @@ The project needs the machine's ngspice, Yosys, Magic, Icarus Verilog, OpenROAD 
 Two commands do all the set-up on a fresh machine and run the work:
 
 ```
-bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (76.5 minutes, 543 CPU-minutes on 8 cores, run of fd08e6a)
+bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (77.5 minutes, 515 CPU-minutes on 8 cores, run of 5459fc0)
 make frame            # installs the Python packages, builds, then a random frame on transistors at typical (about 28 minutes), PNG in build/
 ```
 
 `make frame` is `signoff sim signoff/arkod.toml frame_fast --corner tt` and a plot. That run took
-1,622 s in a run of its own on commit 95d5747, and frame_fast at tt took 2,054 s in the sign-off run of fd08e6a
+1,622 s in a run of its own on commit 95d5747, and frame_fast at tt took 1,985 s in the sign-off run of 5459fc0
 beside seven other runs; the set-up and build before the benches took 36 s in that run.
 
 Runs outside CI, each writing under build/:
@@ -284,6 +303,9 @@ Runs outside CI, each writing under build/:
 | `make wells` | the slot benches (slot_fast at fast, slot_slow at slow_cold) on the extracted core with the kit's n-well junction on every well of a signal node, measured from the GDS; `make wells-reference` runs them on Magic's netlist | about 20 minutes, the two at once |
 | `make mismatch_frame` | a random frame in fast mode on 10 mismatch samples at tt, with their seeds | about 85 minutes with 4 jobs |
 | `make model_record CORNER=tt` | the model bench at one corner, then 20,000 random frames a mode on its parameters | about 10 minutes |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow | about 1.5 minutes |
+| `make sequencer-routed` | the routed sequencer as SPICE with one SPEF capacitor a net, build/sequencer/sequencer_routed.spice (not under the port's benches, doc/notes/sequencer-routed-netlist.md) | about 1.5 minutes with the flow |
+| `python3 -m measure.datasheet RUN --commit HASH --records RECORD --out doc/datasheet.md` | doc/datasheet.md and its plots from a sign-off run's build/signoff folder and a 1,000-frame model record (`python3 -m model.record RUN/arkod/spec/model/tt/parameters.json --frames 1000`) | seconds |
 
 `make deps` makes a virtual environment in build/venv from `$(PYTHON)` (python3 unless named, as in `make frame PYTHON=/usr/bin/python3`), which also sees that Python's own packages, and installs numpy, pytest and matplotlib into it, so an externally managed system Python serves as well as any other. Every recipe runs that environment's Python, and the Makefile puts it first on the path, so the benches' python3 is the same one. It is made again when PYTHON changes.
 
