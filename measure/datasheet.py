@@ -361,6 +361,13 @@ def run_cells(path):
     return cells
 
 
+# command benches that no corner bears on, by what they run
+LOGIC_SOURCES = {
+    "sequencer": "RTL in Icarus",
+    "flow": "routed sequencer (OpenROAD)",
+}
+
+
 def source_of(configuration, configuration_folder, row, netlists):
     """Where a row's figure comes from: the model, an extracted layout or the schematic."""
     setup = configuration.benches.get(row.bench)
@@ -379,6 +386,8 @@ def source_of(configuration, configuration_folder, row, netlists):
     if "layout" in netlists and schematic or "schematic" in netlists and not schematic:
         raise MeasureError(f"{configuration.name}: {row.name} is on the {'/'.join(sorted(netlists))} netlist, "
                            f"and its runs hold {sorted(cells)}")
+    if "no_corners" in setup:
+        return LOGIC_SOURCES.get(row.bench, "command bench"), cells
     if "command" in setup:
         return "model", cells
     if extracted:
@@ -755,6 +764,8 @@ class Datasheet:
                 schematic |= {cell for cell, drawn in cells.items() if not drawn}
                 if row.samples:
                     corners = f"{row.statistic} of {row.samples} samples at {', '.join(summary.by_corner)}"
+                elif "no_corners" in configuration.benches[row.bench]:
+                    corners = "one run"
                 elif list(summary.by_corner) == [TYPICAL]:
                     corners = "tt only"
                 else:

@@ -324,3 +324,21 @@ def test_offset_and_model_plots_are_small_pngs(tmp_path):
     for name in ("offset.png", "model.png"):
         size = (tmp_path / name).stat().st_size
         assert 0 < size < plot_datasheet.LARGEST_BYTES
+
+
+def test_sources_of_logic_benches_and_the_model(tmp_path):
+    from measure.datasheet import Configuration, source_of
+    benches = {
+        "sequencer": {"name": "sequencer", "command": "python3 -m measure.sequencer", "no_corners": "logic"},
+        "flow": {"name": "flow", "command": "make flow", "no_corners": "the flow times its corners"},
+        "model": {"name": "model", "command": "python3 -m model.bench", "cell": ["driver_core"]},
+    }
+    configuration = Configuration("arkod", {"tt": {}}, {}, benches, ())
+    for bench in benches:
+        (tmp_path / "spec" / bench / "tt").mkdir(parents=True)
+        (tmp_path / "spec" / bench / "tt" / "cells.spice").write_text("")
+    cases = [("sequencer.failures", "RTL in Icarus"), ("flow.worst_slack_ns", "routed sequencer (OpenROAD)"),
+             ("model.delta_pct", "model")]
+    for figure, expected in cases:
+        source, cells = source_of(configuration, tmp_path, Row("arkod", "row", figure, maximum=0), {"configured"})
+        assert (source, cells) == (expected, {})
