@@ -44,12 +44,11 @@ Every gate that swings rail to rail uses L = 0.6 um (NMOS) or 0.5 um (PMOS), the
 
 Every port bench simulates the drawn driver core's extracted netlist (Magic's wiring capacitance with
 the drawn devices); the other blocks are schematics, and the sequencer is the Yosys netlist on the kit's
-cell SPICE. The figures below are from the sign-off run of commit 5459fc0 in a clean clone (`time bash
-.ci/run` with an empty HOME, exit 0, 77.5 minutes of wall time and 515.0 CPU-minutes on 8 cores,
+cell SPICE. The figures below are from the sign-off run of commit 206062f in a clean clone (`time bash
+.ci/run` with an empty HOME, exit 0, 76.3 minutes of wall time and 547.8 CPU-minutes on 8 cores,
 SIGNOFF OPEN for signoff/arkod.toml with every failed row on the pending list, SIGNOFF PASS for
-signoff/driver_core.toml). The circuits and benches of the port have not changed since; the sequencer's
-rows, built after that run, are from `signoff sim signoff/arkod.toml sequencer flow --corner tt` on
-commit 2aa2244 in a clean clone with an empty HOME. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
+signoff/driver_core.toml). The port's rows are the same to every digit as in the run of 5459fc0, whose
+circuits and benches they share. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss, 3.0 V, -40 C, wcs) and fast_hot (ff, 3.0 V,
 125 C, wcs). doc/datasheet.md carries every row with its least, typical and greatest value, the
 offset, gain, energy a sample, the model's records and the main curves, generated from a named run.
@@ -78,11 +77,11 @@ offset, gain, energy a sample, the model's records and the main curves, generate
 | sequencer_routing, violations | 0 | 0 | | | | | met (flow at slow and fast) |
 | sequencer_slack (ns), slow and fast, 5% derate | 0 or more | -0.479 | | | | | missed at slow, pending |
 
-The three planted circuit and layout faults are caught in that run: fault_circuit_model (both Miller
-capacitors 20.6 um square for 25.8 um) by phase_margin, 40.4 to 47.9 deg; fault_circuit (the input
-stage's bias mirror twice as wide) by core_phase_margin, 46.4 to 53.4 deg; fault_layout by LVS.
-fault_logic (ready registered without the enable synchroniser's first flop) gives 459 failures in the
-sequencer bench (doc/notes/sequencer-bench.md).
+The four planted faults are caught in that run: fault_circuit_model (both Miller capacitors 20.6 um
+square for 25.8 um) by phase_margin, 40.4 to 47.9 deg; fault_circuit (the input stage's bias mirror
+twice as wide) by core_phase_margin, 46.4 to 53.4 deg; fault_layout by LVS; fault_logic (ready
+registered without the enable synchroniser's first flop) by sequencer_bench, 459 failures
+(doc/notes/sequencer-bench.md).
 
 - The offset rows on the longer mirrors of 961e1f2: `make offset100 MISMATCH_JOBS=4`, seeds 1 to 100,
   gave 2.15 mV at mid-scale (95% interval 1.89 to 2.50), 2.88 mV at the bottom (2.53 to 3.34) and
@@ -103,7 +102,7 @@ sequencer bench (doc/notes/sequencer-bench.md).
 - The saturation margin aim (100 mV) and the plan's 60 deg phase margin aim, missed, stand in
   signoff/pending as core_margin_aims.
 
-Other figures that the benches print, from the run of 5459fc0 (fast mode, worst over the frame):
+Other figures that the benches print, from the run of 206062f (fast mode, worst over the frame):
 
 | figure | tt | slow | fast | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|---|
@@ -128,38 +127,40 @@ commit 32d8f5c in a fresh copy with an empty HOME (0 wrong slots, worst slot 0.1
 
 ![random frame at tt](doc/frame_fast_tt.png)
 
-Time of each bench run in the sign-off run of commit 5459fc0, in seconds, as each deck's `rusage all`
+Time of each bench run in the sign-off run of commit 206062f, in seconds, as each deck's `rusage all`
 prints it. This ngspice prints elapsed time and no CPU time; each run is one thread and signoff ran at
 most eight at once on the 8 cores, beside the driver core's configuration on one more, so each figure
 is about the CPU time that its run kept one core busy. The model bench's figure is CPU time, the
-command's and its ngspice runs' (model.cpu_s, from getrusage).
+command's and its ngspice runs' (model.cpu_s, from getrusage). The last column is the run of 5459fc0.
 
-| bench | tt | slow | fast | slow_cold | fast_hot | all corners |
-|---|---|---|---|---|---|---|
-| frame_fast | 1,985 | 1,960 | 2,065 | 2,024 | 1,813 | 9,847 |
-| frame_slow | 2,272 | | | | | 2,272 |
-| slot_fast | 1,216 | 1,169 | 1,285 | 1,256 | 1,123 | 6,049 |
-| slot_slow | 1,382 | 1,392 | 1,493 | 1,193 | 1,085 | 6,545 |
-| linearity | 380 | 345 | 401 | 348 | 330 | 1,804 |
-| offset, each of 30 samples at tt | 84 to 118 | | | | | 2,860 |
-| stability | 62 | 62 | 64 | 83 | 52 | 323 |
-| startup | 188 | 184 | 208 | 212 | 178 | 970 |
-| noise | 18 | 10 | 14 | 21 | 13 | 76 |
-| model (CPU) | 537 | 558 | 619 | 696 | 524 | 2,934 |
-| core_loop, signoff/driver_core.toml | 107 | 73 | 78 | 108 | 92 | 458 |
-| fault_circuit_model: stability | 65 | 60 | 67 | 78 | 48 | 318 |
-| fault_circuit: core_loop, signoff/driver_core.toml | 134 | 115 | 113 | 121 | 58 | 541 |
+| bench | tt | slow | fast | slow_cold | fast_hot | all corners | 5459fc0 |
+|---|---|---|---|---|---|---|---|
+| frame_fast | 1,969 | 1,988 | 1,985 | 1,995 | 1,770 | 9,706 | 9,847 |
+| frame_slow | 2,326 | | | | | 2,326 | 2,272 |
+| slot_fast | 1,072 | 1,046 | 1,103 | 1,109 | 988 | 5,317 | 6,049 |
+| slot_slow | 1,168 | 1,193 | 1,246 | 1,119 | 1,012 | 5,738 | 6,545 |
+| linearity | 317 | 291 | 355 | 304 | 292 | 1,559 | 1,804 |
+| offset, each of 30 samples at tt | 91 to 117 | | | | | 3,050 | 2,860 |
+| stability | 71 | 75 | 84 | 96 | 60 | 386 | 323 |
+| startup | 229 | 212 | 229 | 234 | 206 | 1,110 | 970 |
+| noise | 23 | 15 | 16 | 28 | 15 | 97 | 76 |
+| model (CPU) | 650 | 660 | 620 | 703 | 526 | 3,158 | 2,934 |
+| sequencer (Icarus, no corners) | about 8 | | | | | about 8 | |
+| flow (OpenROAD, no corners), elapsed | 72 | | | | | 72 | |
+| core_loop, signoff/driver_core.toml | 80 | 91 | 101 | 94 | 62 | 429 | 458 |
+| fault_circuit_model: stability | 68 | 65 | 68 | 77 | 47 | 325 | 318 |
+| fault_circuit: core_loop, signoff/driver_core.toml | 92 | 88 | 108 | 93 | 57 | 438 | 541 |
 
-The sequencer's benches came after that run. In `signoff sim` on 2aa2244 the sequencer bench (Icarus,
-three Liberty corners and the reset test) took about 8 s and the flow bench (the stock flow in its own
-folder, then the checks and each corner's timing) about 90 s of CPU (doc/notes/sequencer-flow.md).
+The sequencer bench's figure is from `signoff sim` on 2aa2244 (its runs print no time); the flow's is
+the time between its command line and its last report in the run's folder, and `time make flow` gave
+81 s of CPU (doc/notes/sequencer-flow.md). fault_logic reruns the sequencer bench.
 
-The whole run took 515.0 CPU-minutes (user 514.0, sys 1.0) in 77.5 minutes of wall time, against
-542.8 and 76.5 for fd08e6a. That is over the plan's 450 and 70 for the whole run with the sequencer's
-flow; it stays in signoff/pending as ci_wall_time, with the attempts. The frame and slot benches took
-412 minutes by the table, the model 49, the static benches 101 (48 of them the offset bench's seven
-levels), core_loop 8 and the two faults' runs 14. The table sums to more than `time`'s 515 minutes,
-since each figure is elapsed time and runs now and then waited for a core.
+The whole run took 547.8 CPU-minutes (user 546.7, sys 1.2) in 76.3 minutes of wall time, against 515.0
+and 77.5 for 5459fc0. That is over the plan's 450 and 70 for the whole run with the sequencer's flow;
+it stays in signoff/pending as ci_wall_time, with the attempts. The frame and slot benches took 385
+minutes by the table, the model 53, the static benches 103 (51 of them the offset bench's seven
+levels), core_loop 7 and the two circuit faults' runs 13. The per-bench figures fell from the run of
+5459fc0 while `time`'s total rose by 33 minutes; we have not found where those minutes went.
 
 Every transient bench starts from a power-up with `uic` and runs as fast at -40 C as at 27 C
 (doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point; they start it with gmin
@@ -260,8 +261,8 @@ of signoff/arkod.toml check it on their own:
 | sequencer | the RTL in Icarus beside a cycle-level reference model (verif/), at the slow, typical and fast Liberty delays, and the reset test | failures, unknown_outputs |
 | flow | the kit's stock OpenROAD flow in the bench's folder (flow/), then the router's and antenna checks and OpenSTA at the slow and fast corners with the SPEF and a 5% derate | violations, each corner's setup and hold slack, worst_slack_ns |
 
-On commit 2aa2244 the bench gave 0 failures and 0 unknown outputs, and the flow 0 violations on a
-142.5 um square die with the slack below (`signoff sim signoff/arkod.toml sequencer flow --corner tt`).
+In the sign-off run of 206062f the bench gave 0 failures and 0 unknown outputs, and the flow 0
+violations on a 142.5 um square die with the slack below.
 The slot timer's cells stay on the clk pin's own net, so the clock tree serves the registers alone.
 
 | corner | setup slack (ns) | hold slack (ns) |
@@ -283,12 +284,12 @@ The project needs the machine's ngspice, Yosys, Magic, Icarus Verilog, OpenROAD 
 Two commands do all the set-up on a fresh machine and run the work:
 
 ```
-bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (77.5 minutes, 515 CPU-minutes on 8 cores, run of 5459fc0)
+bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (76.3 minutes, 548 CPU-minutes on 8 cores, run of 206062f)
 make frame            # installs the Python packages, builds, then a random frame on transistors at typical (about 28 minutes), PNG in build/
 ```
 
 `make frame` is `signoff sim signoff/arkod.toml frame_fast --corner tt` and a plot. That run took
-1,622 s in a run of its own on commit 95d5747, and frame_fast at tt took 1,985 s in the sign-off run of 5459fc0
+1,622 s in a run of its own on commit 95d5747, and frame_fast at tt took 1,969 s in the sign-off run of 206062f
 beside seven other runs; the set-up and build before the benches took 36 s in that run.
 
 Runs outside CI, each writing under build/:
