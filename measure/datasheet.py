@@ -20,7 +20,7 @@ from measure import plot_datasheet
 from measure.frame import CELLS, COLUMNS, select_rises
 from measure.mismatch import offset_figures, read_figures, read_run
 from measure.slot import HOLD_S
-from measure.stability import LEVELS
+from measure.read_loop import LEVELS
 from measure.waves import FULL_SCALE_V, MeasureError, main_guard, read_table
 from model import frames as model_frames
 from model import parameters as model_parameters
@@ -885,9 +885,11 @@ class Datasheet:
         rows = [(mode, level, *[f"{figures[f'{name}_{mode}_{level}_{unit}']:.1f}" for name, unit in
                                 (("crossover", "mhz"), ("pm", "deg"), ("gm", "db"))]) for mode, level in cases]
         self.paragraph(
-            "The stability bench breaks the follower loop at out, with the port's load, in both modes at "
-            f"{len(LEVELS)} output levels. The plot shows mid-scale and the level of least phase margin in each "
-            "mode at tt.")
+            "The stability bench runs the follower loop as in a read (hold released, the feedback switch closed, "
+            "cell 0 selected onto the bus, the port's load) and breaks it at the pairs' in- gates, where "
+            "Middlebrook's double injection reads the loop gain whatever the impedances on either side of the "
+            f"break. It runs both modes at {len(LEVELS)} output levels. The plot shows mid-scale and the level of "
+            "least phase margin in each mode at tt.")
         self.add(*table(["mode", "level", "crossover (MHz)", "phase margin (deg)", "gain margin (dB)"], rows), "")
         self.picture("loop_gain.png", "loop gain at tt")
         margins = []

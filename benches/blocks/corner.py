@@ -20,6 +20,7 @@ CORNERS = {
     "ss_bcs": ("ss", "bcs", "typ", "ss", 27, 3.3, 1.2),
     "ff_wcs": ("ff", "wcs", "typ", "ff", 27, 3.3, 1.2),
     "sf_hot": ("sf", "typ", "typ", "tt", 125, 3.0, 1.08),
+    "slow_bcs": ("ss", "bcs", "bcs", "ss", 125, 3.0, 1.08),
 }
 
 

@@ -8,7 +8,7 @@ Arkod model: driver core static transfer, loop gain and noise across the output 
 
 * CONTROL
 * hold asserted, so in- reaches the core's vmid pin through the hold switch, which is sized as the
-* feedback switch; the loop closes from out through vtest, as in the stability bench
+* feedback switch; the loop closes from out through vtest
 vhigh high 0 {vdd_logic}
 vslow_unit slow_drive 0 {slow_level*vdd_logic}
 xinv_on on_low high vdd_logic 0 sg13g2_inv_1

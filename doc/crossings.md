@@ -14,6 +14,7 @@ build/crossings/figures.md (mk/crossings.mk).
 | ss_bcs | ss | bcs | 27 C | 3.3 V | 1.2 V | slow devices with small Miller and storage capacitors |
 | ff_wcs | ff | wcs | 27 C | 3.3 V | 1.2 V | fast devices with large capacitors |
 | sf_hot | sf | typical | 125 C | 3.0 V | 1.08 V | the port's linearity with fast PMOS at the hot, low-supply end (port bench only) |
+| slow_bcs | ss | bcs | 125 C | 3.0 V | 1.08 V | the follower's phase margin, smallest Miller capacitors against the slowest output stage (stability_crossing, in CI) |
 
 The fifth sign-off corner, fast_hot (ff, wcs, 125 C, 3.0 V), is not a crossing: every row runs there.
 
