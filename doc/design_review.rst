@@ -491,3 +491,9 @@ closed by the runs named in the last column.
      - No fix: the drawn fingers are the devices and the sign-off simulates them. The README gives the
        offset bench on the schematic and on the extracted core side by side, each with its run.
      - The offset bench on both netlists at tt (README).
+   * - C2
+     - Phase margin 52.6 deg with ss devices, bcs passives, 3.0 V and 125 C, fast mode, vmid + 0.15 V.
+     - moderate
+     - Open: larger Miller capacitors slowed settling, more quiescent current takes supply_fast to its limit. The
+       bench now reads a read's loop by double injection.
+     - phase_margin_slow_bcs, pending.
