@@ -366,6 +366,8 @@ LOGIC_SOURCES = {
     "sequencer": "RTL in Icarus",
     "flow": "routed sequencer (OpenROAD)",
 }
+# command benches whose figures are the model's; the others simulate their cells
+MODEL_BENCHES = {"model"}
 
 
 def source_of(configuration, configuration_folder, row, netlists):
@@ -386,13 +388,16 @@ def source_of(configuration, configuration_folder, row, netlists):
     if "layout" in netlists and schematic or "schematic" in netlists and not schematic:
         raise MeasureError(f"{configuration.name}: {row.name} is on the {'/'.join(sorted(netlists))} netlist, "
                            f"and its runs hold {sorted(cells)}")
-    if "no_corners" in setup:
-        return LOGIC_SOURCES.get(row.bench, "command bench"), cells
-    if "command" in setup:
+    if "no_corners" in setup and row.bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[row.bench], cells
+    if row.bench in MODEL_BENCHES:
         return "model", cells
-    if extracted:
-        return f"extracted {', '.join(extracted)}", cells
-    return "schematic", cells
+    if not cells:
+        return "command bench", cells
+    source = f"extracted {', '.join(extracted)}" if extracted else "schematic"
+    if "no_corners" in setup:
+        source += ", at the bench's own corner"
+    return source, cells
 
 
 # FORMATS

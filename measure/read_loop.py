@@ -9,7 +9,7 @@ import numpy as np
 
 from benches.blocks import corner
 from measure.crossings import header_temperature, log_faults
-from measure.stability import MODES, margins
+from measure.stability import MODES, stability_figures
 from measure.waves import MeasureError, main_guard, read_table, report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,10 +85,9 @@ def injection(folder, kind, mode, level):
 
 
 def loop_figures(folder):
-    """Crossover, phase margin and gain margin of every case and the least margin. Writes each case's loop gain
-    as loop_MODE_LEVEL.txt."""
+    """Crossover, phase margin and gain margin of every case and the least margin, from the loop gain of
+    each case, which it writes as loop_MODE_LEVEL.txt."""
     folder = Path(folder)
-    figures, worst = {}, None
     for mode in MODES:
         for level in LEVELS:
             frequency, voltage = injection(folder, "voltage", mode, level)
@@ -100,13 +99,7 @@ def loop_figures(folder):
                 stream.write("frequency loop_re loop_im\n")
                 for row in zip(frequency, loop.real, loop.imag):
                     stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-            crossover, margin, gain_margin = margins(frequency, loop.real, loop.imag)
-            figures[f"crossover_{mode}_{level}_mhz"] = crossover / 1e6
-            figures[f"pm_{mode}_{level}_deg"] = margin
-            figures[f"gm_{mode}_{level}_db"] = gain_margin
-            worst = margin if worst is None else min(worst, margin)
-    figures["pm_min_deg"] = worst
-    return figures
+    return stability_figures(folder, LEVELS)
 
 
 # THE RUN

@@ -41,10 +41,10 @@ def margins(frequency, real, imaginary):
     return 10 ** log_crossover, 180 + phase_at, gain_margin
 
 
-def stability_figures(folder):
+def stability_figures(folder, levels=LEVELS):
     figures, worst = {}, None
     for mode in MODES:
-        for level in LEVELS:
+        for level in levels:
             table = read_table(Path(folder) / f"loop_{mode}_{level}.txt", ("frequency", "loop_re", "loop_im"))
             crossover, margin, gain_margin = margins(table["frequency"], table["loop_re"], table["loop_im"])
             figures[f"crossover_{mode}_{level}_mhz"] = crossover / 1e6

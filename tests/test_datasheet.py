@@ -332,13 +332,20 @@ def test_sources_of_logic_benches_and_the_model(tmp_path):
         "sequencer": {"name": "sequencer", "command": "python3 -m measure.sequencer", "no_corners": "logic"},
         "flow": {"name": "flow", "command": "make flow", "no_corners": "the flow times its corners"},
         "model": {"name": "model", "command": "python3 -m model.bench", "cell": ["driver_core"]},
+        "stability": {"name": "stability", "command": "python3 -m measure.read_loop", "cell": ["driver_core"]},
+        "stability_crossing": {"name": "stability_crossing", "command": "python3 -m measure.read_loop --crossing slow_bcs",
+                               "cell": ["driver_core"], "no_corners": "its own crossing"},
     }
-    configuration = Configuration("arkod", {"tt": {}}, {}, benches, ())
+    configuration = Configuration("arkod", {"tt": {}}, {}, benches, ("driver_core",))
+    drawn = "* driver_core, extracted by Magic\n.subckt driver_core a b\n.ends\n* storage_cell\n.subckt storage_cell a\n.ends\n"
     for bench in benches:
         (tmp_path / "spec" / bench / "tt").mkdir(parents=True)
-        (tmp_path / "spec" / bench / "tt" / "cells.spice").write_text("")
-    cases = [("sequencer.failures", "RTL in Icarus"), ("flow.worst_slack_ns", "routed sequencer (OpenROAD)"),
-             ("model.delta_pct", "model")]
-    for figure, expected in cases:
+        (tmp_path / "spec" / bench / "tt" / "cells.spice").write_text(drawn if bench.startswith("stability") else "")
+    cases = [("sequencer.failures", "RTL in Icarus", {}), ("flow.worst_slack_ns", "routed sequencer (OpenROAD)", {}),
+             ("model.delta_pct", "model", {}),
+             ("stability.pm_min_deg", "extracted driver_core", {"driver_core": True, "storage_cell": False}),
+             ("stability_crossing.pm_min_deg", "extracted driver_core, at the bench's own corner",
+              {"driver_core": True, "storage_cell": False})]
+    for figure, expected, netlist in cases:
         source, cells = source_of(configuration, tmp_path, Row("arkod", "row", figure, maximum=0), {"configured"})
-        assert (source, cells) == (expected, {})
+        assert (source, cells) == (expected, netlist)
