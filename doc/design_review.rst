@@ -439,7 +439,7 @@ closed by the runs named in the last column.
      - moderate
      - fault_circuit_model writes and draws both Miller capacitors smaller, now 20.6 um square for
        25.8 um (tests/faults/miller_side.patch, rebuilt with `make layout`). phase_margin catches it,
-       40.4 to 47.9 deg at the five corners in the sign-off run of 5459fc0. The earlier 19.9 for 24.9 um
+       36.0 to 43.6 deg at the five corners in the sign-off run of 704ba9e. The earlier 19.9 for 24.9 um
        moved the model's crossover from 93 to 135 MHz and its fast-mode slew rates from 347 / 325 to
        943 / 850 V/us at tt (run of fd08e6a). fault_circuit now widens the bias mirror twice, since four
        times opened the loop at slow_cold, where core_loop gives no margin (doc/notes/fault-bias-ratio.md).

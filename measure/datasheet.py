@@ -176,15 +176,18 @@ def read_configuration(files, name):
     if TYPICAL not in corners:
         raise MeasureError(f"{limits_path} has no corner {TYPICAL}")
     rows = {}
-    for entry in limits.get("spec", []):
+    own = [(entry, f"signoff/{name}.toml") for entry in setup.get("spec", [])]
+    for entry, source in [(entry, limits_path) for entry in limits.get("spec", [])] + own:
         if "min" not in entry and "max" not in entry:
-            raise MeasureError(f"{limits_path}: row {entry.get('name')} has no limit")
+            raise MeasureError(f"{source}: row {entry.get('name')} has no limit")
         row = Row(name, entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
                   entry.get("about", ""), entry.get("stretch", False), corners_of(entry, corners),
                   entry.get("reason", ""), entry.get("samples", 0), entry.get("statistic", "worst"))
         unknown = [corner for corner in row.corners if corner not in corners]
         if unknown:
-            raise MeasureError(f"{limits_path}: row {row.name} names unknown corners {unknown}")
+            raise MeasureError(f"{source}: row {row.name} names unknown corners {unknown}")
+        if row.name in rows:
+            raise MeasureError(f"{source}: row {row.name} is written twice")
         rows[row.name] = row
     if not rows:
         raise MeasureError(f"{limits_path} has no [[spec]] row")
@@ -754,7 +757,8 @@ class Datasheet:
         self.add("## Specification", "")
         self.paragraph(
             "Each row of both configurations, signoff/arkod.limits.toml for the port and "
-            "signoff/driver_core.limits.toml for the drawn driver core alone. Least and greatest are taken over "
+            "signoff/driver_core.limits.toml for the drawn driver core alone, then the rows that each configuration "
+            "adds in its own file. Least and greatest are taken over "
             "every corner that the row runs at, typical is the worst value at tt. A row marked stretch gates nothing.")
         rows, schematic = [], set()
         for name in CONFIGURATIONS:

@@ -349,3 +349,30 @@ def test_sources_of_logic_benches_and_the_model(tmp_path):
     for figure, expected, netlist in cases:
         source, cells = source_of(configuration, tmp_path, Row("arkod", "row", figure, maximum=0), {"configured"})
         assert (source, cells) == (expected, netlist)
+
+
+# ROWS OF THE CONFIGURATION ITSELF
+
+def write_configuration(folder, own_rows):
+    (folder / "signoff").mkdir(parents=True)
+    (folder / "signoff" / "arkod.limits.toml").write_text(
+        '[[corner]]\nname = "tt"\n[[corner]]\nname = "slow"\n'
+        '[[spec]]\nname = "phase_margin"\nfigure = "stability.pm_min_deg"\nmin = 55\n')
+    (folder / "signoff" / "arkod.toml").write_text('include = "signoff/arkod.limits.toml"\n' + own_rows)
+
+
+def test_rows_of_the_configuration_follow_the_locked_ones(tmp_path):
+    from measure.datasheet import read_configuration
+    write_configuration(tmp_path, '[[spec]]\nname = "phase_margin_slow_bcs"\nfigure = "stability_crossing.pm_min_deg"\n'
+                                  'min = 55\ncorners = ["tt"]\n')
+    configuration = read_configuration(FolderFiles(tmp_path), "arkod")
+    assert list(configuration.rows) == ["phase_margin", "phase_margin_slow_bcs"]
+    assert configuration.rows["phase_margin_slow_bcs"].corners == ("tt",)
+    assert configuration.rows["phase_margin"].corners == ("tt", "slow")
+
+
+def test_row_written_twice_fails(tmp_path):
+    from measure.datasheet import read_configuration
+    write_configuration(tmp_path, '[[spec]]\nname = "phase_margin"\nfigure = "stability.pm_min_deg"\nmin = 50\n')
+    with pytest.raises(MeasureError, match="written twice"):
+        read_configuration(FolderFiles(tmp_path), "arkod")

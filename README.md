@@ -44,11 +44,11 @@ Every gate that swings rail to rail uses L = 0.6 um (NMOS) or 0.5 um (PMOS), the
 
 Every port bench simulates the drawn driver core's extracted netlist (Magic's wiring capacitance with
 the drawn devices); the other blocks are schematics, and the sequencer is the Yosys netlist on the kit's
-cell SPICE. The figures below are from the sign-off run of commit 206062f in a clean clone (`time bash
-.ci/run` with an empty HOME, exit 0, 76.3 minutes of wall time and 547.8 CPU-minutes on 8 cores,
+cell SPICE. The figures below are from the sign-off run of commit 704ba9e in a clean clone (`time bash
+.ci/run` with an empty HOME, exit 0, 81.6 minutes of wall time and 571.8 CPU-minutes on 8 cores,
 SIGNOFF OPEN for signoff/arkod.toml with every failed row on the pending list, SIGNOFF PASS for
-signoff/driver_core.toml). The port's rows are the same to every digit as in the run of 5459fc0, whose
-circuits and benches they share. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
+signoff/driver_core.toml). Every row but the two phase margins of the port is the same to the digit as
+in the runs of 206062f and 5459fc0, whose circuits it shares. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
 125 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss, 3.0 V, -40 C, wcs) and fast_hot (ff, 3.0 V,
 125 C, wcs). doc/datasheet.md carries every row with its least, typical and greatest value, the
 offset, gain, energy a sample, the model's records and the main curves, generated from a named run.
@@ -66,7 +66,8 @@ offset, gain, energy a sample, the model's records and the main curves, generate
 | offset_sigma (mV), 30 samples, mid-scale | 4 | 2.11 | | | | | met (tt only) |
 | offset_sigma_bottom (mV), 30 samples, P pair alone | 4 | 2.73 | | | | | met (tt only) |
 | offset_sigma_top (mV), 30 samples, N pair alone | 4 | 2.62 | | | | | met (tt only) |
-| phase_margin (deg), nine levels, both modes | 55 | 60.55 | 62.17 | 57.77 | 60.71 | 62.74 | met |
+| phase_margin (deg), a read's loop, eleven levels, both modes | 55 | 57.81 | 59.26 | 55.03 | 57.65 | 60.13 | met |
+| phase_margin_slow_bcs (deg), the same at ss, bcs, 3.0 V, 125 C | 55 | 52.56 | | | | | missed, pending |
 | enable_settling (ns), 20 pF on the reference pin | 1000 | 173.5 | 190.5 | 148.5 | 207.5 | 186.5 | met |
 | noise, stretch (uV) | 300 | 183 | 205 | 168 | 158 | 201 | an estimate from .noise |
 | slot_error_fast_stretch (% FS) | 0.1 | 0.234 | 0.204 | 0.375 | 0.182 | 0.168 | missed, gates nothing |
@@ -78,11 +79,20 @@ offset, gain, energy a sample, the model's records and the main curves, generate
 | sequencer_slack (ns), slow and fast, 5% derate | 0 or more | -0.479 | | | | | missed at slow, pending |
 
 The four planted faults are caught in that run: fault_circuit_model (both Miller capacitors 20.6 um
-square for 25.8 um) by phase_margin, 40.4 to 47.9 deg; fault_circuit (the input stage's bias mirror
+square for 25.8 um) by phase_margin, 36.0 to 43.6 deg; fault_circuit (the input stage's bias mirror
 twice as wide) by core_phase_margin, 46.4 to 53.4 deg; fault_layout by LVS; fault_logic (ready
 registered without the enable synchroniser's first flop) by sequencer_bench, 459 failures
 (doc/notes/sequencer-bench.md).
 
+- phase_margin comes from the stability bench, which runs the follower loop as in a read: hold released,
+  the loop closed through the feedback switch, the 32 storage cells on the bus with cell 0 selected and
+  the port's load. A copy of the extracted core takes the input pairs' in- gates on a pin of their own,
+  and a voltage run and a current run at that break give the loop gain by Middlebrook's double injection
+  (measure/read_loop.py). The earlier bench injected at out with hold asserted and read 2 to 3 deg
+  higher (57.77 deg at fast in the run of 5459fc0). stability_crossing runs the same loop with ss
+  devices, bcs passives, 3.0 V, 1.08 V logic and 125 C, where it has 52.56 deg in fast mode at
+  vmid + 0.15 V. No change of the core's scale met 55 deg there without slowing settling or raising the
+  supply current (doc/notes/phase-margin-crossing.md), so the row stays pending.
 - The offset rows on the longer mirrors of 961e1f2: `make offset100 MISMATCH_JOBS=4`, seeds 1 to 100,
   gave 2.15 mV at mid-scale (95% interval 1.89 to 2.50), 2.88 mV at the bottom (2.53 to 3.34) and
   2.63 mV at the top (2.31 to 3.05), 78 to 125 s a sample. The top's mean is about -10 mV in every draw:
@@ -102,7 +112,7 @@ registered without the enable synchroniser's first flop) by sequencer_bench, 459
 - The saturation margin aim (100 mV) and the plan's 60 deg phase margin aim, missed, stand in
   signoff/pending as core_margin_aims.
 
-Other figures that the benches print, from the run of 206062f (fast mode, worst over the frame):
+Other figures that the benches print, from the run of 704ba9e (fast mode, worst over the frame):
 
 | figure | tt | slow | fast | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|---|
@@ -114,7 +124,7 @@ Other figures that the benches print, from the run of 206062f (fast mode, worst 
 | select_delay_ns, slot edge to select at its switch | 3.73 | 5.99 | 2.49 | 5.52 | 4.18 | 6.6 or less |
 | reset_width_ns at the switch, least and most | 2.49 / 2.54 | 3.89 / 3.98 | 1.72 / 1.75 | 3.17 / 3.23 | 2.86 / 2.94 | 1.5 or more fast, 3.5 or less slow |
 | window_ns, slot edge to the next reset at its switch | 29.04 | 29.67 | 28.71 | 29.67 | 29.19 | 29.0 or more |
-| loop crossover, fast mode, low and mid level (MHz) | 65 / 84 | 41 / 62 | 86 / 107 | 64 / 84 | 42 / 66 | 120 or more at slow |
+| loop crossover, fast mode, low and mid level (MHz) | 66 / 86 | 42 / 64 | 88 / 109 | 65 / 86 | 43 / 67 | 120 or more at slow |
 
 The plan's targets missed here bind no row of the specification and are listed in signoff/pending as
 plan_timing. The flow's routed sequencer is not under these benches: with it, slot_fast stopped at the
@@ -127,40 +137,42 @@ commit 32d8f5c in a fresh copy with an empty HOME (0 wrong slots, worst slot 0.1
 
 ![random frame at tt](doc/frame_fast_tt.png)
 
-Time of each bench run in the sign-off run of commit 206062f, in seconds, as each deck's `rusage all`
+Time of each bench run in the sign-off run of commit 704ba9e, in seconds, as each deck's `rusage all`
 prints it. This ngspice prints elapsed time and no CPU time; each run is one thread and signoff ran at
 most eight at once on the 8 cores, beside the driver core's configuration on one more, so each figure
 is about the CPU time that its run kept one core busy. The model bench's figure is CPU time, the
-command's and its ngspice runs' (model.cpu_s, from getrusage). The last column is the run of 5459fc0.
+command's and its ngspice runs' (model.cpu_s, from getrusage). The stability benches' figures are from
+their deck's `rusage all` in the command's folder. The last column is the run of 206062f.
 
-| bench | tt | slow | fast | slow_cold | fast_hot | all corners | 5459fc0 |
+| bench | tt | slow | fast | slow_cold | fast_hot | all corners | 206062f |
 |---|---|---|---|---|---|---|---|
-| frame_fast | 1,969 | 1,988 | 1,985 | 1,995 | 1,770 | 9,706 | 9,847 |
-| frame_slow | 2,326 | | | | | 2,326 | 2,272 |
-| slot_fast | 1,072 | 1,046 | 1,103 | 1,109 | 988 | 5,317 | 6,049 |
-| slot_slow | 1,168 | 1,193 | 1,246 | 1,119 | 1,012 | 5,738 | 6,545 |
-| linearity | 317 | 291 | 355 | 304 | 292 | 1,559 | 1,804 |
-| offset, each of 30 samples at tt | 91 to 117 | | | | | 3,050 | 2,860 |
-| stability | 71 | 75 | 84 | 96 | 60 | 386 | 323 |
-| startup | 229 | 212 | 229 | 234 | 206 | 1,110 | 970 |
-| noise | 23 | 15 | 16 | 28 | 15 | 97 | 76 |
-| model (CPU) | 650 | 660 | 620 | 703 | 526 | 3,158 | 2,934 |
+| frame_fast | 2,090 | 2,043 | 2,134 | 2,117 | 1,934 | 10,318 | 9,706 |
+| frame_slow | 2,428 | | | | | 2,428 | 2,326 |
+| slot_fast | 928 | 909 | 963 | 984 | 864 | 4,648 | 5,317 |
+| slot_slow | 1,025 | 1,040 | 1,097 | 1,183 | 1,050 | 5,395 | 5,738 |
+| linearity | 283 | 252 | 348 | 311 | 294 | 1,488 | 1,559 |
+| offset, each of 30 samples at tt | 92 to 129 | | | | | 3,249 | 3,050 |
+| stability, a read's loop by double injection | 183 | 144 | 215 | 285 | 127 | 954 | 386 (out injection) |
+| stability_crossing (ss, bcs, 3.0 V, 125 C, no corners) | 167 | | | | | 167 | |
+| startup | 204 | 188 | 223 | 247 | 197 | 1,059 | 1,110 |
+| noise | 21 | 12 | 22 | 29 | 12 | 96 | 97 |
+| model (CPU) | 591 | 572 | 682 | 782 | 599 | 3,226 | 3,158 |
 | sequencer (Icarus, no corners) | about 8 | | | | | about 8 | |
-| flow (OpenROAD, no corners), elapsed | 72 | | | | | 72 | |
-| core_loop, signoff/driver_core.toml | 80 | 91 | 101 | 94 | 62 | 429 | 458 |
-| fault_circuit_model: stability | 68 | 65 | 68 | 77 | 47 | 325 | 318 |
-| fault_circuit: core_loop, signoff/driver_core.toml | 92 | 88 | 108 | 93 | 57 | 438 | 541 |
+| flow (OpenROAD, no corners), elapsed | 79 | | | | | 79 | 72 |
+| core_loop, signoff/driver_core.toml | 76 | 89 | 76 | 84 | 57 | 382 | 429 |
+| fault_circuit_model: stability | 347 | 148 | 230 | 286 | 134 | 1,145 | 325 |
+| fault_circuit: core_loop, signoff/driver_core.toml | 74 | 70 | 80 | 77 | 51 | 352 | 438 |
 
 The sequencer bench's figure is from `signoff sim` on 2aa2244 (its runs print no time); the flow's is
 the time between its command line and its last report in the run's folder, and `time make flow` gave
 81 s of CPU (doc/notes/sequencer-flow.md). fault_logic reruns the sequencer bench.
 
-The whole run took 547.8 CPU-minutes (user 546.7, sys 1.2) in 76.3 minutes of wall time, against 515.0
-and 77.5 for 5459fc0. That is over the plan's 450 and 70 for the whole run with the sequencer's flow;
-it stays in signoff/pending as ci_wall_time, with the attempts. The frame and slot benches took 385
-minutes by the table, the model 53, the static benches 103 (51 of them the offset bench's seven
-levels), core_loop 7 and the two circuit faults' runs 13. The per-bench figures fell from the run of
-5459fc0 while `time`'s total rose by 33 minutes; we have not found where those minutes went.
+The whole run took 571.8 CPU-minutes (user 570.5, sys 1.3) in 81.6 minutes of wall time, against 547.8
+and 76.3 for 206062f. That is over the plan's 450 and 70 for the whole run; it stays in signoff/pending
+as ci_wall_time, with the attempts. The frame and slot benches took 380 minutes by the table, the model
+54, the static benches 117 (54 of them the offset bench's seven levels, 19 the two stability benches),
+core_loop 6 and the two circuit faults' runs 25. The read's loop costs 13 CPU-minutes more than the
+earlier stability bench at the five corners, 3 for its crossing and 14 more in fault_circuit_model.
 
 Every transient bench starts from a power-up with `uic` and runs as fast at -40 C as at 27 C
 (doc/notes/cold-corner-cpu.md). noise and stability need a DC operating point; they start it with gmin
@@ -220,8 +232,8 @@ the worst slot of 640,000 was 0.220 % in fast mode and 0.180 % in slow mode, the
 slot 0.179 % and 0.147 %, and 9.8 % and 6.2 % of slots were over 0.1 %. The datasheet gives the record
 of 1,000 frames a mode on the parameters of its own run.
 The planted fault fault_circuit_model (tests/faults/miller_side.patch, both Miller capacitors written
-and drawn 20.6 um square for 25.8 um) is caught by phase_margin in the sign-off run of 5459fc0:
-44.5, 47.0, 40.4, 44.6 and 47.9 deg at tt, slow, fast, slow_cold and fast_hot against 55. On the
+and drawn 20.6 um square for 25.8 um) is caught by phase_margin in the sign-off run of 704ba9e:
+39.9, 42.3, 36.0, 39.7 and 43.6 deg at tt, slow, fast, slow_cold and fast_hot against 55. On the
 earlier 19.9 um for 24.9 um slip (run of fd08e6a, `signoff sim ... model --corner tt -j 1` in a worktree
 with the patch applied and built) it moved the model's crossover at mid-scale from 93 to 135 MHz, its
 margin from 66.0 to 49.9 deg and its fast-mode slew rates from 347 / 325 to 943 / 850 V/us.
@@ -261,7 +273,7 @@ of signoff/arkod.toml check it on their own:
 | sequencer | the RTL in Icarus beside a cycle-level reference model (verif/), at the slow, typical and fast Liberty delays, and the reset test | failures, unknown_outputs |
 | flow | the kit's stock OpenROAD flow in the bench's folder (flow/), then the router's and antenna checks and OpenSTA at the slow and fast corners with the SPEF and a 5% derate | violations, each corner's setup and hold slack, worst_slack_ns |
 
-In the sign-off run of 206062f the bench gave 0 failures and 0 unknown outputs, and the flow 0
+In the sign-off run of 704ba9e the bench gave 0 failures and 0 unknown outputs, and the flow 0
 violations on a 142.5 um square die with the slack below.
 The slot timer's cells stay on the clk pin's own net, so the clock tree serves the registers alone.
 
@@ -284,13 +296,13 @@ The project needs the machine's ngspice, Yosys, Magic, Icarus Verilog, OpenROAD 
 Two commands do all the set-up on a fresh machine and run the work:
 
 ```
-bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (76.3 minutes, 548 CPU-minutes on 8 cores, run of 206062f)
+bash .ci/run          # installs what is used, builds from source, runs the tests and signoff (81.6 minutes, 572 CPU-minutes on 8 cores, run of 704ba9e)
 make frame            # installs the Python packages, builds, then a random frame on transistors at typical (about 28 minutes), PNG in build/
 ```
 
 `make frame` is `signoff sim signoff/arkod.toml frame_fast --corner tt` and a plot. That run took
-1,622 s in a run of its own on commit 95d5747, and frame_fast at tt took 1,969 s in the sign-off run of 206062f
-beside seven other runs; the set-up and build before the benches took 36 s in that run.
+1,622 s in a run of its own on commit 95d5747, and frame_fast at tt took 2,090 s in the sign-off run of 704ba9e
+beside seven other runs; the set-up and build before the benches took 36 s in the run of 206062f.
 
 Runs outside CI, each writing under build/:
 

@@ -18,7 +18,7 @@ fast_hot, against 57.77 to 62.74 deg from the earlier bench in the sign-off run 
 while the bcs Miller capacitors keep the crossover high. The least margin sits where the N pair takes
 the tail, vmid to vmid + 0.3 V, where the summed input gm peaks.
 
-**Attempts.** Each was drawn, extracted and run with `signoff sim` on copies of commit b9015f8, at the
+**Attempts.** Each was drawn, extracted and run with `signoff sim` on copies of commit 116adc6, at the
 crossing and at fast, in both modes at the bench's eleven levels. The replicas are xstack_n_out and
 xstack_p_out (1/139 of the output devices), the Miller capacitors xmiller_n and xmiller_p (25.8 um).
 The output stage's current at mid-scale in fast mode and the core's supply there are from core_op.sp
