@@ -54,6 +54,8 @@ def split_gates(netlist, cell=CELL, net=NET, gate_net=GATE_NET, broken=BROKEN):
     body, moved = [], 0
     for line in lines[start + 1:ends[0]]:
         tokens = line.split()
+        if gate_net in tokens:
+            raise MeasureError(f"{gate_net} is already a net of {cell}")
         models = [index for index, token in enumerate(tokens) if token in MOS_MODELS]
         if tokens and tokens[0][0] in "xXmM" and models:
             nodes = tokens[1:models[0]]
@@ -63,8 +65,6 @@ def split_gates(netlist, cell=CELL, net=NET, gate_net=GATE_NET, broken=BROKEN):
                 tokens[2] = gate_net
                 line = " ".join(tokens)
                 moved += 1
-        elif gate_net in tokens:
-            raise MeasureError(f"{gate_net} is already a net of {cell}")
         body.append(line)
     if not moved:
         raise MeasureError(f"no MOS gate of {cell} is on {net}")

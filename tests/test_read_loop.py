@@ -53,6 +53,12 @@ def test_net_that_is_a_pin_fails():
         split_gates((CASES / "core.spice").read_text(), net="inp")
 
 
+def test_gate_net_already_in_the_cell_fails():
+    text = (CASES / "core.spice").read_text().replace("X4 fold_p_right inp", "X4 fold_p_right inn_gate")
+    with pytest.raises(MeasureError, match="already a net"):
+        split_gates(text)
+
+
 def test_unterminated_cell_fails():
     text = (CASES / "core.spice").read_text().split(".ends")[0]
     with pytest.raises(MeasureError, match="no .ends"):
