@@ -1,4 +1,4 @@
-Arkod slot error in fast mode, full-scale changes held 1 us, whole port on transistors
+Arkod slot error in fast mode, full-scale changes against held references, whole port on transistors
 .include ../analog/storage_array.sp
 .include ../analog/readout_port.sp
 .include ../analog/arkod.sp

@@ -497,3 +497,8 @@ closed by the runs named in the last column.
      - Open: larger Miller capacitors slowed settling, more quiescent current takes supply_fast to its limit. The
        bench now reads a read's loop by double injection.
      - phase_margin_slow_bcs, pending.
+   * - T1
+     - The datasheet gave no sampling time after clk and misnamed the slot error's reference.
+     - minor
+     - Its Timing of out gives the window after the rising clk; Settling names the reference cell.
+     - The datasheet.

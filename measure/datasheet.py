@@ -19,9 +19,9 @@ import numpy as np
 from measure import plot_datasheet
 from measure.frame import CELLS, COLUMNS, select_rises
 from measure.mismatch import offset_figures, read_figures, read_run
-from measure.slot import HOLD_S
+from measure.slot import AFTER_MINUS, AFTER_PLUS, DOWN, HOLD_S, UP, clock_timed_figures
 from measure.read_loop import LEVELS
-from measure.waves import FULL_SCALE_V, MeasureError, main_guard, read_table
+from measure.waves import FULL_SCALE_V, MeasureError, main_guard, read_samples, read_table
 from model import frames as model_frames
 from model import parameters as model_parameters
 from model.bench import FRAMES as BENCH_FRAMES
@@ -484,6 +484,32 @@ def slot_period_s(folder):
     return float(np.median(np.diff(rises)))
 
 
+def sampling_window(latest_ns, next_clock_ns):
+    """Delays after the rising clk at which out is valid at every corner: from the latest sampling
+    instant, taken up to the next 0.1 ns, to the earliest clk of the next slot."""
+    if not latest_ns or not next_clock_ns:
+        raise MeasureError("no sampling instant or no next clk to bound the window")
+    start = math.ceil(round(max(latest_ns) * 10, 6)) / 10
+    end = min(next_clock_ns)
+    if start >= end:
+        raise MeasureError(f"out is sampled {max(latest_ns):.2f} ns after the rising clk, at or after the next "
+                           f"slot's clk at {end:.2f} ns")
+    return start, end
+
+
+def level_name(volts_from_vmid):
+    """A written sample as the documents name it: +FS, -FS or its level about vmid."""
+    if math.isclose(abs(volts_from_vmid), FULL_SCALE_V / 2, abs_tol=1e-6):
+        return "+FS" if volts_from_vmid > 0 else "-FS"
+    if math.isclose(volts_from_vmid, 0, abs_tol=1e-6):
+        return "vmid"
+    return f"vmid {'+' if volts_from_vmid > 0 else '-'} {number(abs(volts_from_vmid))} V"
+
+
+def slot_run(folder):
+    return read_table(Path(folder) / "frame.txt", COLUMNS), read_samples(Path(folder) / "written.txt", CELLS)
+
+
 def offset_statistics(configuration, folder):
     rows = [configuration.rows[name] for name, *_ in OFFSET_LEVELS]
     counts = {row.samples for row in rows}
@@ -596,7 +622,7 @@ PINS = (
     ("vmid", "analog in", "vdd/2", "mid-supply reference of the bus reset"),
     ("iref", "analog in", "{iref} into the pin", "reference current of the bias generator"),
     (f"in0 to in{CELLS - 1}", "analog in", "vmid +- {half_scale}", "samples, tracked while the port is idle"),
-    ("out", "analog out", "vmid +- {half_scale} x gain", "port output"),
+    ("out", "analog out", "vmid +- {half_scale} x gain", "port output, valid {out_window}"),
     ("clk", "logic in", "{clock}", "slot clock"),
     ("reset_n", "logic in", "", "asynchronous reset of the sequencer, active low"),
     ("start", "logic in", "", "starts a frame when ready"),
@@ -695,13 +721,17 @@ class Datasheet:
             "iref": self.part("iref", "A"),
             "half_scale": f"{number(FULL_SCALE_V / 2)} V",
             "clock": f"{number(clock_hz / 1e6, 3)} MHz in the benches",
+            "out_window": (f"{self.windows['fast'][0]:.1f} to {self.windows['fast'][1]:.1f} ns after the rising "
+                           f"clk in fast mode and {self.windows['slow'][0]:.1f} to {self.windows['slow'][1]:.1f} ns "
+                           "in slow mode"),
         }
         listed = [port for name, *_ in PINS for port in pin_ports(name)]
         ports = subcircuit_ports(self.files.read("analog/arkod.sp").decode(), "arkod")
         if sorted(listed) != sorted(ports):
             raise MeasureError(f"the pin table and the arkod subcircuit differ in {sorted(set(listed) ^ set(ports))}")
         self.add(*table(["pin", "kind", "range", "function"],
-                        [(name, kind, text.format(**values), function) for name, kind, text, function in PINS]), "")
+                        [(name, kind, text.format(**values), function.format(**values))
+                         for name, kind, text, function in PINS]), "")
 
     def part(self, name, unit):
         return engineering(spice_number(board_value(self.board, name)), unit)
@@ -740,6 +770,68 @@ class Datasheet:
         self.paragraph(
             "Gates that swing rail to rail use the lengths for which the kit rates 3.3 V. The highest supply of "
             f"the corners, {volts(vdd[1])} V, lies above that rating.")
+        self.out_timing()
+
+    def timing(self):
+        """Select delays and the full-scale changes sampled at fixed delays after the rising clk."""
+        self.windows, self.timings, self.latest = {}, {}, {}
+        for mode in MODES:
+            settle_ns = settle_of(self.port, f"slot_{mode}")
+            if settle_of(self.port, f"frame_{mode}") != settle_ns:
+                raise MeasureError(f"frame_{mode} and slot_{mode} settle for different times")
+            runs = {corner: slot_run(bench_folders(self.run.folder / PORT, f"slot_{mode}", corner)[0])
+                    for corner in self.port.corners}
+            bounds = {corner: clock_timed_figures(*run, [settle_ns]) for corner, run in runs.items()}
+            latest = [figures["select_ns"] + settle_ns for figures in bounds.values()]
+            for folder in bench_folders(self.run.folder / PORT, f"frame_{mode}"):
+                latest.append(bench_figures(self.run.folder / PORT, f"frame_{mode}", folder.name)["sample_ns"])
+            start, end = sampling_window(latest, [figures["next_clock_ns"] for figures in bounds.values()])
+            delays = [settle_ns, start, end]
+            self.windows[mode], self.latest[mode] = (start, end), max(latest)
+            self.timings[mode] = {corner: clock_timed_figures(*run, delays) for corner, run in runs.items()}
+
+    def out_timing(self):
+        corners = list(self.port.corners)
+        settle = {mode: settle_of(self.port, f"slot_{mode}") for mode in MODES}
+        fast_start, fast_end = self.windows["fast"]
+        slow_start, slow_end = self.windows["slow"]
+        naive = {corner: figures["errors_pct"][settle["fast"]] for corner, figures in self.timings["fast"].items()}
+        worst = max(naive, key=lambda corner: abs(naive[corner]))
+        self.add("### Timing of out", "")
+        self.paragraph(
+            "The sequencer raises a cell's select on a rising clk, and the slot error rows time the settling from "
+            "that select edge at the sequencer's output (net sel_l<k> of the arkod subcircuit, at vdd_logic/2), "
+            "which no pin shows. The select reaches its switch later, through its level shifter. Out is valid from "
+            f"{settle['fast']:g} ns after the select edge ({settle['slow']:g} ns in slow mode) until the rising clk "
+            "of the next slot, which begins the next bus reset and hold.")
+        self.paragraph(
+            "An ADC that samples out at a fixed delay after the rising clk must therefore sample within the window "
+            f"that every corner leaves, from {fast_start:.1f} to {fast_end:.1f} ns in fast mode and from "
+            f"{slow_start:.1f} to {slow_end:.1f} ns in slow mode. It opens at the settling time after the latest "
+            "select of the frame and slot benches over the corners, taken up to the next 0.1 ns. That select follows "
+            f"the rising clk by {self.latest['fast'] - settle['fast']:.2f} ns in fast mode and "
+            f"{self.latest['slow'] - settle['slow']:.2f} ns in slow mode. Sampled "
+            f"{settle['fast']:g} ns after the rising clk instead, a full-scale change in fast mode reads "
+            f"{abs(naive[worst]):.2f} % of full scale off at {worst}.")
+        frame = {corner: bench_figures(self.run.folder / PORT, "frame_fast", corner) for corner in corners}
+        rows = [("select at its switch, fast mode, frame_fast (ns)",
+                 *[f"{frame[corner]['select_delay_ns']:.2f}" for corner in corners]),
+                ("next bus reset at its switch, fast mode, frame_fast (ns)",
+                 *[f"{frame[corner]['window_ns']:.2f}" for corner in corners])]
+        for mode in MODES:
+            figures = self.timings[mode]
+            rows.append((f"select at the sequencer's output, {mode} mode (ns)",
+                         *[f"{figures[corner]['select_ns']:.2f}" for corner in corners]))
+            for delay in figures[corners[0]]["errors_pct"]:
+                rows.append((f"out sampled {delay:.1f} ns after the rising clk, {mode} mode (% FS)",
+                             *[f"{figures[corner]['errors_pct'][delay]:+.3f}" for corner in corners]))
+        self.paragraph(
+            "Every delay in the table is timed from the rising clk at the clk pin (vdd_logic/2) that raised the "
+            "select. The two switch rows are the latest select and the earliest bus reset of the frame_fast run, "
+            "each at mid-supply on its switch's gate. The other rows are read from the slot_fast and slot_slow "
+            "runs, and each error is the larger of the two full-scale changes, with its sign, against its "
+            "reference as in Settling.")
+        self.add(*table(["", *corners], rows), "")
 
     # SPECIFICATION
 
@@ -869,10 +961,23 @@ class Datasheet:
             figures = bench_figures(self.run.folder / PORT, "slot_fast", corner)
             rows.append((corner, f"{figures['error_up_pct']:+.3f}", f"{figures['error_down_pct']:+.3f}",
                          f"{figures['history_pct']:.3f}", f"{figures['gain']:.4f}"))
+        written = read_samples(bench_folders(self.run.folder / PORT, "slot_fast", TYPICAL)[0] / "written.txt", CELLS)
+        levels = [level_name(value) for value in written[:AFTER_PLUS + 1]]
+        held = (UP + 1, DOWN + 1, AFTER_MINUS, AFTER_PLUS)
         self.paragraph(
-            "The slot_fast bench reads a full-scale change up (cell 1) and down (cell 3) and compares the output "
-            f"{settle_ns:g} ns after each select with the same sample held {HOLD_S * 1e6:g} us. The history figure "
-            "is the trace of the previous sample on a held one, from cells read after -FS and after +FS.")
+            f"The slot_fast bench writes cells 0 to {AFTER_PLUS} with {', '.join(levels[:-1])} and {levels[-1]}, and "
+            f"reads them in that order, keeping cells {', '.join(map(str, held[:-1]))} and {held[-1]} selected for "
+            f"{HOLD_S * 1e6:g} us. The change up is cell {UP}, read right after {levels[UP - 1]}. Its reference is "
+            f"the next cell, cell {UP + 1}, written with the same sample and read right after cell {UP}, so after a "
+            f"sample equal to its own, and held. The output {settle_ns:g} ns after cell {UP}'s select is set against "
+            f"cell {UP + 1}'s at the end of its hold. The change down is cell {DOWN}, read after "
+            f"{levels[DOWN - 1]}, against cell {DOWN + 1} in the same way. Each figure therefore carries the "
+            f"difference between the traces of the two previous samples, with its sign, and is neither the settling "
+            f"of that read alone nor a bound on it. The history figure is the size of the difference that the "
+            f"previous sample makes at {levels[AFTER_MINUS]}, cell {AFTER_PLUS}, read after "
+            f"{levels[AFTER_PLUS - 1]}, against cell {AFTER_MINUS}, read after {levels[AFTER_MINUS - 1]}, both "
+            f"held. The slot_slow bench does the same in slow mode at "
+            f"{settle_of(self.port, 'slot_slow'):g} ns.")
         self.add(*table(["corner", "up (% FS)", "down (% FS)", "history (% FS)", "gain"], rows), "")
         folders = {corner: bench_folders(self.run.folder / PORT, "slot_fast", corner)[0] for corner in corners}
         plot_datasheet.steps(folders, settle_ns, self.plots / "slot_fast.png")
@@ -1008,6 +1113,7 @@ class Datasheet:
                 for mode in MODES}
         self.board = board_elements(self.files.read("benches/fixture/board.inc").decode())
         self.plots.mkdir(parents=True, exist_ok=True)
+        self.timing()
         self.header()
         self.design(1 / slot["fast"])
         self.conditions(slot)

@@ -1,7 +1,9 @@
 """Slot figures: settling error after a full-scale change, and the trace of the previous sample."""
 
-from measure.frame import run_port_bench, select_rises
-from measure.waves import FULL_SCALE_V, MeasureError, main_guard, value_at
+import numpy as np
+
+from measure.frame import latest_before, run_port_bench, select_rises
+from measure.waves import FULL_SCALE_V, MeasureError, crossings, main_guard, value_at
 
 HOLD_S = 1e-6
 UP, UP_REFERENCE, DOWN, DOWN_REFERENCE = 1, 2, 3, 4
@@ -30,31 +32,60 @@ def first_rises(table, count):
     return rises
 
 
+def references(table, written, rises):
+    """Outputs of the held reference cells 2 and 4, and the gain between them."""
+    outputs = {UP: held_output(table, rises, UP_REFERENCE), DOWN: held_output(table, rises, DOWN_REFERENCE)}
+    gain = (outputs[UP] - outputs[DOWN]) / (written[UP_REFERENCE] - written[DOWN_REFERENCE])
+    if gain <= 0:
+        raise MeasureError(f"gain {gain:.3f} is not positive")
+    return outputs, gain
+
+
+def change_error(table, written, cell, instant, outputs, gain):
+    """Error of change cell 1 or 3 at instant against the next cell, in % of full scale at the input."""
+    output = value_at(table["time"], table["out"], instant)
+    expected = outputs[cell] + gain * (written[cell] - written[cell + 1])
+    return (output - expected) / gain / FULL_SCALE_V * 100
+
+
 def change_figures(table, written, settle_ns, rises=None):
     """Settling errors of the full-scale changes up (cell 1) and down (cell 3) against the held
     references of cells 2 and 4, in % of full scale referred to the input, and the gain."""
-    time = table["time"]
     if rises is None:
         rises = first_rises(table, DOWN_REFERENCE + 1)
-
-    up_reference = held_output(table, rises, UP_REFERENCE)
-    down_reference = held_output(table, rises, DOWN_REFERENCE)
-    gain = (up_reference - down_reference) / (written[UP_REFERENCE] - written[DOWN_REFERENCE])
-    if gain <= 0:
-        raise MeasureError(f"gain {gain:.3f} is not positive")
-
-    def settled_error(cell, reference_cell, reference):
-        output = value_at(time, table["out"], rises[cell] + settle_ns * 1e-9)
-        expected = reference + gain * (written[cell] - written[reference_cell])
-        return (output - expected) / gain / FULL_SCALE_V * 100
-
-    up_pct = settled_error(UP, UP_REFERENCE, up_reference)
-    down_pct = settled_error(DOWN, DOWN_REFERENCE, down_reference)
+    outputs, gain = references(table, written, rises)
+    up_pct, down_pct = (change_error(table, written, cell, rises[cell] + settle_ns * 1e-9, outputs, gain)
+                        for cell in (UP, DOWN))
     return {
         "error_pct": max(abs(up_pct), abs(down_pct)),
         "error_up_pct": up_pct,
         "error_down_pct": down_pct,
         "gain": gain,
+    }
+
+
+def clock_timed_figures(table, written, delays_ns):
+    """The two full-scale changes sampled at fixed delays after the rising clk that raised each
+    one's select: the later select's delay, the earlier clk of the next slot, and for each delay the
+    error of larger size with its sign."""
+    rises = first_rises(table, DOWN_REFERENCE + 1)
+    outputs, gain = references(table, written, rises)
+    edges = crossings(table["time"], table["clk"], np.median(table["logic"]) / 2, rising=True)
+    select_ns, next_clock_ns, errors = [], [], {delay: [] for delay in delays_ns}
+    for cell in (UP, DOWN):
+        edge = latest_before(edges, rises[cell])
+        following = latest_before(edges, rises[cell + 1])
+        select_ns.append((rises[cell] - edge) * 1e9)
+        next_clock_ns.append((following - edge) * 1e9)
+        for delay in delays_ns:
+            instant = edge + delay * 1e-9
+            if instant > following + 1e-12:
+                raise MeasureError(f"cell {cell}: {delay:g} ns after its clk lies in the next slot")
+            errors[delay].append(change_error(table, written, cell, instant, outputs, gain))
+    return {
+        "select_ns": max(select_ns),
+        "next_clock_ns": min(next_clock_ns),
+        "errors_pct": {delay: max(pair, key=abs) for delay, pair in errors.items()},
     }
 
 

@@ -10,8 +10,8 @@ import pytest
 
 from measure import plot_datasheet
 from measure.datasheet import (CommitFiles, Datasheet, FolderFiles, Row, Value, board_elements, check_inputs,
-                               engineering, read_log, read_record, read_run_folder, read_values, spice_number,
-                               summarise)
+                               engineering, level_name, read_log, read_record, read_run_folder, read_values,
+                               sampling_window, spice_number, summarise)
 from measure.mismatch import read_figures
 from measure.waves import MeasureError
 
@@ -376,3 +376,31 @@ def test_row_written_twice_fails(tmp_path):
     write_configuration(tmp_path, '[[spec]]\nname = "phase_margin"\nfigure = "stability.pm_min_deg"\nmin = 50\n')
     with pytest.raises(MeasureError, match="written twice"):
         read_configuration(FolderFiles(tmp_path), "arkod")
+
+
+# TIMING OF OUT
+
+@pytest.mark.parametrize("latest, following", [([22.94, 24.65], [28.1, 28.0998]), ([24.65, 22.94], [28.0998, 28.1])])
+def test_window_opens_after_the_latest_sample_and_closes_at_the_earliest_clk(latest, following):
+    assert sampling_window(latest, following) == (pytest.approx(24.7), 28.0998)
+
+
+def test_window_start_is_taken_up_and_a_round_start_kept():
+    assert sampling_window([24.61], [28.1])[0] == pytest.approx(24.7)
+    assert sampling_window([24.7], [28.1])[0] == pytest.approx(24.7)
+
+
+@pytest.mark.parametrize("latest, following, message", [
+    ([28.2], [28.1], "at or after the next slot's clk"),
+    ([], [28.1], "no sampling instant"),
+    ([24.6], [], "no next clk"),
+])
+def test_window_without_room_or_figures_fails(latest, following, message):
+    with pytest.raises(MeasureError, match=message):
+        sampling_window(latest, following)
+
+
+@pytest.mark.parametrize("level, name", [(1.3, "+FS"), (-1.3, "-FS"), (0.4, "vmid + 0.4 V"), (-0.4, "vmid - 0.4 V"),
+                                         (0.0, "vmid")])
+def test_written_levels_are_named(level, name):
+    assert level_name(level) == name

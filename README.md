@@ -98,6 +98,17 @@ registered without the enable synchroniser's first flop) by sequencer_bench, 459
   2.63 mV at the top (2.31 to 3.05), 78 to 125 s a sample. The top's mean is about -10 mV in every draw:
   the line through +0.6 and +1.25 V is steeper than the mid-scale gain, the bend that linearity bounds.
   The extracted core of 80a03a2 had read 3.29, 4.32 and 4.18 mV over 30 samples (review finding O1).
+- slot_fast and slot_slow write cells 0 to 7 with -FS, +FS, +FS, -FS, -FS, vmid + 0.4 V, +FS and
+  vmid + 0.4 V and read them in that order. Each full-scale change (cells 1 and 3) is set against the
+  next cell, written with the same sample and read right after the changed one, so after a sample equal
+  to its own, and held 1 us. Each slot error so includes the trace of the previous sample, with its
+  sign. The history figures below are that trace at vmid + 0.4 V, the cell read after +FS against the
+  one read after -FS.
+- The slot benches time the settling from the select edge at the sequencer's output, which no pin shows.
+  The datasheet's Timing of out gives it against the rising clk at every corner. An ADC that samples at a
+  fixed delay after the rising clk finds out valid at every corner from 24.7 to 28.1 ns in fast mode and
+  from 44.7 to 56.2 ns in slow mode. At 20 ns a full-scale change in fast mode reads 1.41% of full scale
+  off at slow (run of 704ba9e).
 - The whole-port decks run at reltol 1e-3. On commit b0fc46d the slot figures within 0.1% of the 0.3%
   aim ran again at reltol 1e-4: slot_fast at fast 0.287% against 0.290%, slot_slow at tt 0.286% against
   0.284%, slot_slow at fast 0.238% against 0.242%. slot_fast at fast (0.375%) lies within 0.1% of the
@@ -116,8 +127,8 @@ Other figures that the benches print, from the run of 704ba9e (fast mode, worst 
 
 | figure | tt | slow | fast | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|---|
-| slot_fast history_pct (% FS) | 0.126 | 0.086 | 0.153 | 0.061 | 0.145 | below 0.1 |
-| slot_slow history_pct (% FS) | 0.095 | 0.109 | 0.060 | 0.087 | 0.107 | below 0.1 |
+| slot_fast history_pct, vmid + 0.4 V after +FS and after -FS (% FS) | 0.126 | 0.086 | 0.153 | 0.061 | 0.145 | below 0.1 |
+| slot_slow history_pct, the same in slow mode (% FS) | 0.095 | 0.109 | 0.060 | 0.087 | 0.107 | below 0.1 |
 | frame gain | 0.884 | 0.892 | 0.875 | 0.893 | 0.892 | 0.89 or more |
 | frame worst slot error (% FS) | 0.098 | 0.097 | 0.140 | 0.091 | 0.074 | |
 | frame_fast supply (mA) | 2.91 | 2.68 | 3.05 | 2.52 | 2.90 | |

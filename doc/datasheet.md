@@ -35,7 +35,7 @@ Arkod is the analog readout port of a strip-sensor readout chip on IHP SG13G2. I
 | vmid | analog in | vdd/2 | mid-supply reference of the bus reset |
 | iref | analog in | 10 uA into the pin | reference current of the bias generator |
 | in0 to in31 | analog in | vmid +- 1.3 V | samples, tracked while the port is idle |
-| out | analog out | vmid +- 1.3 V x gain | port output |
+| out | analog out | vmid +- 1.3 V x gain | port output, valid 24.7 to 28.1 ns after the rising clk in fast mode and 44.7 to 56.2 ns in slow mode |
 | clk | logic in | 35.6 MHz in the benches | slot clock |
 | reset_n | logic in |  | asynchronous reset of the sequencer, active low |
 | start | logic in |  | starts a frame when ready |
@@ -71,6 +71,27 @@ The corners:
 | fast_hot | ff | 3.0 | 1.08 | 125 | wcs/wcs/wcs |
 
 Gates that swing rail to rail use the lengths for which the kit rates 3.3 V. The highest supply of the corners, 3.6 V, lies above that rating.
+
+### Timing of out
+
+The sequencer raises a cell's select on a rising clk, and the slot error rows time the settling from that select edge at the sequencer's output (net sel_l<k> of the arkod subcircuit, at vdd_logic/2), which no pin shows. The select reaches its switch later, through its level shifter. Out is valid from 20 ns after the select edge (40 ns in slow mode) until the rising clk of the next slot, which begins the next bus reset and hold.
+
+An ADC that samples out at a fixed delay after the rising clk must therefore sample within the window that every corner leaves, from 24.7 to 28.1 ns in fast mode and from 44.7 to 56.2 ns in slow mode. It opens at the settling time after the latest select of the frame and slot benches over the corners, taken up to the next 0.1 ns. That select follows the rising clk by 4.65 ns in fast mode and 4.65 ns in slow mode. Sampled 20 ns after the rising clk instead, a full-scale change in fast mode reads 1.41 % of full scale off at slow.
+
+Every delay in the table is timed from the rising clk at the clk pin (vdd_logic/2) that raised the select. The two switch rows are the latest select and the earliest bus reset of the frame_fast run, each at mid-supply on its switch's gate. The other rows are read from the slot_fast and slot_slow runs, and each error is the larger of the two full-scale changes, with its sign, against its reference as in Settling.
+
+|  | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| select at its switch, fast mode, frame_fast (ns) | 3.73 | 5.99 | 2.49 | 5.52 | 4.18 |
+| next bus reset at its switch, fast mode, frame_fast (ns) | 29.04 | 29.67 | 28.71 | 29.67 | 29.19 |
+| select at the sequencer's output, fast mode (ns) | 2.93 | 4.63 | 1.99 | 4.15 | 3.25 |
+| out sampled 20.0 ns after the rising clk, fast mode (% FS) | +0.265 | +1.409 | +0.387 | +0.412 | +0.484 |
+| out sampled 24.7 ns after the rising clk, fast mode (% FS) | +0.225 | +0.196 | +0.362 | +0.173 | +0.139 |
+| out sampled 28.1 ns after the rising clk, fast mode (% FS) | +0.214 | +0.160 | +0.350 | +0.142 | +0.098 |
+| select at the sequencer's output, slow mode (ns) | 2.93 | 4.65 | 1.99 | 4.18 | 3.24 |
+| out sampled 40.0 ns after the rising clk, slow mode (% FS) | +0.261 | +0.237 | +0.162 | +0.264 | +0.221 |
+| out sampled 44.7 ns after the rising clk, slow mode (% FS) | +0.246 | +0.210 | +0.144 | +0.240 | +0.213 |
+| out sampled 56.2 ns after the rising clk, slow mode (% FS) | +0.223 | +0.203 | +0.122 | +0.212 | +0.206 |
 
 ## Specification
 
@@ -164,7 +185,7 @@ The energy of one sample is the vdd current averaged over the read slots of a ra
 
 ## Settling
 
-The slot_fast bench reads a full-scale change up (cell 1) and down (cell 3) and compares the output 20 ns after each select with the same sample held 1 us. The history figure is the trace of the previous sample on a held one, from cells read after -FS and after +FS.
+The slot_fast bench writes cells 0 to 7 with -FS, +FS, +FS, -FS, -FS, vmid + 0.4 V, +FS and vmid + 0.4 V, and reads them in that order, keeping cells 2, 4, 5 and 7 selected for 1 us. The change up is cell 1, read right after -FS. Its reference is the next cell, cell 2, written with the same sample and read right after cell 1, so after a sample equal to its own, and held. The output 20 ns after cell 1's select is set against cell 2's at the end of its hold. The change down is cell 3, read after +FS, against cell 4 in the same way. Each figure therefore carries the difference between the traces of the two previous samples, with its sign, and is neither the settling of that read alone nor a bound on it. The history figure is the size of the difference that the previous sample makes at vmid + 0.4 V, cell 7, read after +FS, against cell 5, read after -FS, both held. The slot_slow bench does the same in slow mode at 40 ns.
 
 | corner | up (% FS) | down (% FS) | history (% FS) | gain |
 |---|---|---|---|---|
